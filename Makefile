@@ -1,0 +1,65 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/netlists/%.spice,$(SCHEMATICS))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RTL := $(wildcard rtl/*.sv)
+RTL_TESTS := $(wildcard tests/*_tb.sv)
+
+.PHONY: all setup netlists rtl test test-python test-rtl signoff pending check sim clean
+
+all: netlists rtl
+
+# SET-UP
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# NETLISTS
+# xschem needs $(HOME)/.xschem, or some runs exit 1 with no netlist.
+netlists: $(NETLISTS)
+
+build/netlists/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p build/netlists $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/netlists -N $*.spice $<
+	@grep -qi '^\*\{0,2\} *\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# LOGIC
+rtl: $(patsubst rtl/%.sv,build/rtl/%.vvp,$(RTL))
+
+build/rtl/%.vvp: rtl/%.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# TESTS
+test: test-python test-rtl
+
+test-python:
+	$(PYTHON) -m pytest -q tests
+
+test-rtl: $(patsubst tests/%_tb.sv,build/rtl/%_tb.log,$(RTL_TESTS))
+
+build/rtl/%_tb.log: tests/%_tb.sv rtl/%.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/$*_tb.vvp rtl/$*.sv $<
+	vvp -n build/rtl/$*_tb.vvp > $@; status=$$?; cat $@; test $$status -eq 0
+	@grep -q '^failures = 0$$' $@ && grep -q '^unknown_outputs = 0$$' $@ || { echo "$*: bench reports failures"; exit 1; }
+
+# SIGN-OFF
+signoff: all
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+check: setup all test signoff pending
+
+# MAIN JOB
+sim:
+	@test -f benches/settle.sp || { echo "the settle bench of the whole buffer is not built yet (see signoff/pending)"; exit 1; }
+	signoff sim signoff/lemfill.toml settle --corner tt
+
+clean:
+	rm -rf build

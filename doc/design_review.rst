@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before design work. Each finding below keeps its failing case, its severity, the fix in the plan and the test or run that is to cover it. No covering run has been made yet, since the macro is not joined; the status column says so.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - f_x = 5 kHz, low noise and a usable correction range cannot hold together with 8 pF and a telescopic correction OTA
+     - blocks settling, residual, offset
+     - 40 pF a side, split-tail cor_ota degenerated with rhigh to 4.5 uS, ±5 mV correction range
+     - settle with a 5 mV skew at ss_cold and ff_hot printing the peak integrator output; ac prints f_x
+     - open, integrator and cor_ota not built
+   * - R2
+     - gm1/(2π Cc) = 5 MHz at tt falls to about 4 MHz at ss_cold
+     - blocks unity_gain_bandwidth
+     - 5.7 MHz at tt, output gm at least 2 mS
+     - ac at ss_cold and ff_hot
+     - open, main_amp not committed
+   * - R3
+     - 45 dB of stabilization gain over the main path leaves 21 uV from a 2 mV skew
+     - blocks offset_residual
+     - at least 70 dB above the main path at DC, f_x ≥ 5 kHz at ss_cold
+     - ac prints the gain ratio; settle prints the residual at every corner
+     - open
+   * - R4
+     - sel and sel_b skew of one sign folds at 4 F_CH; a resistive shorting load drifts over corners
+     - can block imd_after_trim at ss_cold
+     - crossing point set by cross-coupled inverters, skew ≤ 50 ps; replica of the integrator input as shorting load
+     - handover step of level_shifter and fill_mux at each corner
+     - open, cells drafted and not simulated
+   * - R5
+     - sel toggling on falling edges comes out of reset inverted on half of all resets
+     - blocks imd_after_trim
+     - sel is ch1 XOR ch2 registered on falling edges
+     - Icarus bench with rst_n released in both clock phases and 1 ns either side of each edge
+     - covered: ``make test-rtl`` passes; with sel made a free toggle the same bench reports 280 failures
+   * - R6
+     - the chopped OTAs' offset leaves a triangle ripple far above 20 uV
+     - blocks settling, residual, offset as worded
+     - figures are means over whole chopping periods aligned to ch1 edges
+     - settle on a mismatch sample comparing raw error, period mean and zeroed OTA offsets
+     - period-mean code written and tested (tests/test_periods.py); the run is open
+   * - R7
+     - folding sources cannot reach 8 nV/rtHz under the class-AB headroom
+     - costs margin
+     - 11 nV/rtHz budget for the folding sources
+     - noise at tt prints each block's share
+     - open
+   * - R8
+     - each handover charges the integrator's own offset onto the OTA node
+     - costs margin
+     - term added to the offset budget, C_node ≤ 150 fF
+     - offset with the integrator pair's delvto at ±5 mV
+     - open
+   * - R9
+     - a 1.2 V lower input limit does not fit the main pair
+     - pin table
+     - lower limit 1.4 V
+     - ac at 1.4 V common mode at ss_cold
+     - open
+   * - R10
+     - the CI estimate left out faults, the drawn channel and realistic step counts
+     - costs the 30-minute aim
+     - bisection trim in CI, sweeps as make targets
+     - time of one settle run at ss_cold and of the whole of CI
+     - open, no settle run yet

@@ -1,0 +1,72 @@
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# WAVEFORM INPUT
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file: time and one column per name."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: cannot read waveform ({error})") from None
+    if table.shape[0] < 2:
+        raise MeasureError(f"{path}: fewer than two time points")
+    if table.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: {table.shape[1]} columns, expected {2 * len(names)} for {names}")
+    time = table[:, 0]
+    if not np.all(np.diff(time) >= 0):
+        raise MeasureError(f"{path}: time is not monotonic")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: non-finite sample")
+    return time, {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+# EDGES AND PERIOD MEANS
+
+def rising_edges(time, signal, threshold):
+    """Times at which signal rises through threshold, linearly interpolated."""
+    above = signal >= threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def _integral_to(time, values, at):
+    cumulative = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(time))))
+    return np.interp(at, time, cumulative)
+
+
+def period_means(time, values, edges):
+    """Mean of values over each interval between successive edges; returns (interval ends, means)."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise MeasureError("fewer than two edges: no whole period to average")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasureError("edges lie outside the waveform")
+    area = _integral_to(time, values, edges)
+    return edges[1:], np.diff(area) / np.diff(edges)
+
+
+# SETTLING
+
+def settle_time(ends, means, band, start):
+    """Time from start until every later period mean stays within +-band."""
+    outside = np.nonzero(np.abs(means) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(means) - 1:
+        raise MeasureError(f"not settled: the last period mean is {means[-1]:.3e}, band {band:.3e}")
+    return max(ends[last] - start, 0.0)
+
+
+def mean_at(ends, means, at):
+    """The mean of the last whole period that ends at or before at."""
+    index = np.nonzero(ends <= at * (1 + 1e-9))[0]
+    if index.size == 0:
+        raise MeasureError(f"no whole period ends before {at:.3e} s")
+    return means[index[-1]]

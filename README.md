@@ -1,0 +1,70 @@
+# Lemfill
+
+Lemfill is a chopper-stabilized precision operational amplifier hard macro for IHP SG13G2, built from sg13_hv MOS on a 3.0 V to 3.6 V analog supply, for -40 C to 85 C. It suppresses chopper-induced intermodulation by quadrature fill-in. Two identical chopped OTAs, chopped 90 degrees apart, take turns at driving the integrator of the offset loop, so that the integrator never sees the spike that an OTA makes at its own chopping edge. A four-bit tail trim on the second channel matches the two channels in production. Chopping runs at 100 kHz from a 400 kHz clock.
+
+```
+ inp ──┬──────────────────────────────► main_amp ──────────────┬──► out (20 pF)
+ inn ──┼─┬────────────────────────────►  (fc + class AB)       │
+       │ │                               ▲ cor_p/cor_n          │
+       │ │  fill_channel 1 ─┐            │                      │
+       ├─┼─►ichop─chop_ota─ochop─fill_mux─┐   integrator ─► cor_ota
+       │ │                                ├─► (Gm + 2×40 pF)
+       └─┴─►ichop─chop_ota─ochop─fill_mux─┘
+            fill_channel 2 (trim[3:0])
+ clk, rst_n ─► phase_gen (1.2 V) ─► level_shifter ×7 ─► ch1, ch2, sel (3.3 V)
+ bias (self-biased, start-up) ─► 10 uA to every block
+```
+
+## Status and results
+
+The macro is not joined yet, so no row of the specification has a figure. The phase generator is written in SystemVerilog and passes its Icarus bench (`make test-rtl`: 1344 checks passed, 0 failed, no unknown output after reset, reset released in both clock phases and 1 ns either side of each edge). The leaf cells are still being designed and none is committed as working. Every row below stands in signoff/pending with its reason.
+
+| Row | Limit | Value | Corner | Source | Run |
+|---|---|---|---|---|---|
+| open_loop_gain | ≥ 85 dB | not measured | | | |
+| unity_gain_bandwidth | ≥ 4 MHz | not measured | | | |
+| phase_margin | ≥ 55 deg | not measured | | | |
+| input_offset | ≤ 20 uV | not measured | | | |
+| input_noise | ≤ 25 nV/rtHz | not measured | | | |
+| imd_after_trim | ≤ -100 dBc | not measured | | | |
+| supply_current | ≤ 1.2 mA | not measured | | | |
+| bias_startup | ≤ 20 us | not measured | | | |
+| offset_settling | ≤ 250 us | not measured | | | |
+| offset_residual | ≤ 20 uV | not measured | | | |
+| cmfb_phase_margin | ≥ 45 deg | not measured | | | |
+| spike_charge_agreement | ≤ 30 % | not measured | | | |
+| logic_bench | 0 failures | not measured in signoff | | | |
+| logic_reset | 0 unknown | 0 in `make test-rtl` | none (Icarus) | RTL | `make test-rtl` |
+| flow_setup_slack, flow_hold_slack, flow_route_violations | ≥ 0 ns, 0 | not measured | | | |
+| imd_after_trim_stretch (stretch) | ≤ -110 dBc | not measured | | | |
+| psrr_dc (stretch) | ≥ 100 dB | not measured | | | |
+
+The two stretch rows gate nothing, and signoff refuses a pending row under which nothing fails, so they are printed by `signoff run` as not measured rather than listed in signoff/pending.
+
+## Set-up
+
+On a fresh machine:
+
+```
+make sim      # main job: the settle bench of the buffer at typical (not built yet; it says so and exits 1)
+.ci/run       # installs what the tests use, then runs make check
+```
+
+`make check` installs the Python packages, netlists the xschem cells, compiles the RTL, runs the Python and Icarus tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on these machines (`signoff help` is its manual). It judges the benches at the corners of signoff/lemfill.limits.toml, a copy of the locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+## Layout of the tree
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells (schematic and symbol) |
+| spice/ | hand-written levels above the leaf cells |
+| rtl/ | phase generator |
+| benches/ | ngspice decks of the specification's rows; benches/blocks/ for the leaf cells |
+| lemfill/ | measurement code (period means, settling) |
+| tests/ | Python and Icarus tests; tests/cases/ for inputs the project writes, tests/faults/ for planted faults |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| doc/ | design review table and design failures |
