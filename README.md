@@ -17,7 +17,7 @@ Lemfill is a chopper-stabilized precision operational amplifier hard macro for I
 
 ## Status and results
 
-The macro is not joined yet, so no row of the specification has a figure. The phase generator is written in SystemVerilog and passes its Icarus bench (`make test-rtl`: 1344 checks passed, 0 failed, no unknown output after reset, reset released in both clock phases and 1 ns either side of each edge). The leaf cells are still being designed and none is committed as working. Every row below stands in signoff/pending with its reason.
+The macro is not joined yet, so no row of the specification has a figure. The phase generator is written in SystemVerilog and passes its Icarus bench (`make test-rtl`: 1344 checks passed, 0 failed, no unknown output after reset, reset released in both clock phases and 1 ns either side of each edge). Two leaf cells, bias and main_amp, work in their own block benches (below). The other leaf cells are not built yet. Every row below stands in signoff/pending with its reason.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -40,6 +40,22 @@ The macro is not joined yet, so no row of the specification has a figure. The ph
 | psrr_dc (stretch) | ≥ 100 dB | not measured | | | |
 
 The two stretch rows gate nothing, and signoff refuses a pending row under which nothing fails, so they are printed by `signoff run` as not measured rather than listed in signoff/pending.
+
+## Block results
+
+Schematic figures from `signoff sim signoff/lemfill.toml BENCH --corner CORNER`, one run each. They judge no row of the specification.
+
+| Bench | Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| bias_start | each output current (uA) | 9.69 | 7.24 | 13.22 |
+| bias_start | start-up after avdd at 90 % (us) | 0.13 | 0.17 | 0 (settled before 90 %) |
+| bias_start | supply current (uA) | 59.3 | 44.5 | 80.6 |
+| main_amp_ac | open-loop gain (dB) | 98.4 | 103.9 | 82.6 |
+| main_amp_ac | unity-gain frequency into 20 pF (MHz) | 5.30 | 5.17 | 5.51 |
+| main_amp_ac | phase margin (deg) | 80.2 | 81.1 | 78.2 |
+| main_amp_ac | supply current with the 10 uA bench reference (uA) | 510.8 | 494.0 | 523.1 |
+
+The bias outputs move by -25 % and +36 % over the corners, which the blocks that mirror them must tolerate. main_amp's gain alone falls to 82.6 dB at ff_hot, so the composite gain row rests on the stabilization path there. The main_amp bench leaves cor_p and cor_n open, and the sign of the correction current at those nodes has not been simulated.
 
 ## Set-up
 

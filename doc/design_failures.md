@@ -9,3 +9,19 @@ The bench declared rst_n with an initial value of 0. Icarus then saw no falling 
 ## $isunknown flagged known outputs
 
 Under `iverilog -g2012`, `$isunknown` on the concatenated outputs reported unknowns on values that printed as 0 and 1 (392 false reports). The bench now tests `(^{ch1, ch2, sel}) === 1'bx`, which Icarus evaluates correctly.
+
+## main_amp input pair starved its tail
+
+A first pair of w=20 l=40 needed about 1.7 V of Vgs, which put the tail in triode at 0.12 V with 56 uA. Gain was 56 dB and the unity-gain frequency 0.87 MHz. The pair is now w=120 l=8 (960 um2 a side), giving gm1 = 0.343 mS with the tail at 0.75 V.
+
+## main_amp cascodes out of saturation
+
+The PMOS cascode gate sat at 0.53 V, forcing the PMOS cascodes into triode, and the NMOS cascode had 0.2 V under an output gate at 0.75 V. The PMOS cascode diode is now l=1.5 um (gate at 1.65 V), the folding sources are w=36 to keep 0.45 V, and the NMOS sinks are w=32 l=2 with their cascode gate at 1.23 V. Gain rose from 77 dB to 98 dB.
+
+## main_amp bias mirrors at half current
+
+Doubling the PMOS reference diode to w=4 halved the current of the mirrors that set the NMOS cascode and class-AB bias. Those mirrors were doubled to w=4 as well.
+
+## bias reference too strong
+
+An rppd of l=40 um gave 86 uA an output, since the current goes as 1/R² in strong inversion. The resistor is now l=150 um, for 9.7 uA at tt.
