@@ -1,0 +1,35 @@
+import numpy as np
+
+from lemfill.settle import main
+
+PERIOD = 10e-6
+
+
+def write_case(path, tau):
+    time = np.linspace(0, 260e-6, 26001)
+    error = 2e-3 * np.exp(-time / tau)
+    ch1 = np.where((time % PERIOD) < PERIOD / 2, 3.3, 0.0)
+    held = 0.3 * (1 - np.exp(-time / tau))
+    np.savetxt(path, np.column_stack([time, error, time, ch1, time, held]))
+
+
+def test_settle_figures(tmp_path, capsys):
+    path = tmp_path / "settle.txt"
+    write_case(path, 30e-6)
+    assert main([str(path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # ch1 rises every 10 us from 10 us, so the last mean above 20 uV ends at 140 us
+    assert abs(float(figures["settle_us"]) - 140) < 0.02
+    assert float(figures["residual_uv"]) < 1
+    assert abs(float(figures["peak_hold_v"]) - 0.3) < 1e-3
+
+
+def test_slow_loop_fails(tmp_path, capsys):
+    path = tmp_path / "settle.txt"
+    write_case(path, 300e-6)
+    assert main([str(path)]) == 1
+    assert "not settled" in capsys.readouterr().err
+
+
+def test_missing_waveform_fails(tmp_path):
+    assert main([str(tmp_path / "absent.txt")]) == 1
