@@ -58,8 +58,9 @@ check: setup all test signoff pending
 
 # MAIN JOB
 sim:
-	@test -f benches/settle.sp || { echo "the settle bench of the whole buffer is not built yet (see signoff/pending)"; exit 1; }
+	@grep -q '^name = "settle"' signoff/lemfill.toml || { echo "the settle bench is not in signoff/lemfill.toml yet: its blocks are not built (see signoff/pending)"; exit 1; }
 	signoff sim signoff/lemfill.toml settle --corner tt
+	$(PYTHON) -m lemfill.settle build/signoff/lemfill.sim.settle/spec/settle/tt/settle.txt --plot doc/settle_tt.png
 
 clean:
 	rm -rf build
