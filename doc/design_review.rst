@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work. Each finding below keeps its failing case, its severity, the fix in the plan and the test or run that is to cover it. No covering run has been made yet, since the macro is not joined; the status column says so.
+The plan was reviewed before design work. Each finding below keeps its failing case, its severity, the fix in the plan and the test or run that is to cover it. Only R5 has its covering run, since the macro is not joined; the status column says what was run.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ The plan was reviewed before design work. Each finding below keeps its failing c
      - blocks unity_gain_bandwidth
      - 5.7 MHz at tt, output gm at least 2 mS
      - ac at ss_cold and ff_hot
-     - open, main_amp not committed
+     - open; main_amp's own bench (main_amp_ac, schematic) gives 5.30, 5.17 and 5.51 MHz at tt, ss_cold and ff_hot, but the macro's ac bench is not built
    * - R3
      - 45 dB of stabilization gain over the main path leaves 21 uV from a 2 mV skew
      - blocks offset_residual
