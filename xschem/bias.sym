@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 140 {}
+B 4 -60 -20 60 180 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=avdd dir=inout}
 L 4 -80 0 -60 0 {}
 T {avdd} -55 -6 0 0 0.2 0.2 {}
@@ -29,5 +29,11 @@ T {ib_int} -55 94 0 0 0.2 0.2 {}
 B 5 -82.5 117.5 -77.5 122.5 {name=ib_cor dir=out}
 L 4 -80 120 -60 120 {}
 T {ib_cor} -55 114 0 0 0.2 0.2 {}
-T {@symname} -40 145 0 0 0.25 0.25 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=ib_rep1 dir=out}
+L 4 -80 140 -60 140 {}
+T {ib_rep1} -55 134 0 0 0.2 0.2 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=ib_rep2 dir=out}
+L 4 -80 160 -60 160 {}
+T {ib_rep2} -55 154 0 0 0.2 0.2 {}
+T {@symname} -40 185 0 0 0.25 0.25 {}
 T {@name} -40 -40 0 0 0.25 0.25 {}
