@@ -9,9 +9,12 @@ BAND = 20e-6
 RESIDUAL_AT = 250e-6
 
 
-def measure(path, threshold):
+def measure(path, threshold=None):
     time, columns = read_wrdata(path, ["error", "ch1", "held"])
-    edges = rising_edges(time, columns["ch1"], threshold)
+    phase = columns["ch1"]
+    if threshold is None:
+        threshold = 0.5 * (phase.min() + phase.max())
+    edges = rising_edges(time, phase, threshold)
     ends, means = period_means(time, columns["error"], edges)
     return {
         "settle_us": settle_time(ends, means, BAND, 0.0) * 1e6,
@@ -23,7 +26,7 @@ def measure(path, threshold):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="period-mean settling of the offset loop")
     parser.add_argument("waveform")
-    parser.add_argument("--threshold", type=float, default=1.65, help="ch1 threshold in volts")
+    parser.add_argument("--threshold", type=float, help="ch1 threshold in volts (default: mid-swing)")
     parser.add_argument("--plot", help="PNG of the period-mean offset against time")
     args = parser.parse_args(argv)
     try:

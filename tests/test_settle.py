@@ -33,3 +33,24 @@ def test_slow_loop_fails(tmp_path, capsys):
 
 def test_missing_waveform_fails(tmp_path):
     assert main([str(tmp_path / "absent.txt")]) == 1
+
+
+def test_threshold_follows_the_phase_swing(tmp_path, capsys):
+    path = tmp_path / "settle.txt"
+    write_case(path, 30e-6)
+    table = np.loadtxt(path)
+    table[:, 3] *= 1.0 / 3.3
+    np.savetxt(path, table)
+    assert main([str(path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert abs(float(figures["settle_us"]) - 140) < 0.02
+
+
+def test_flat_phase_fails(tmp_path, capsys):
+    path = tmp_path / "settle.txt"
+    write_case(path, 30e-6)
+    table = np.loadtxt(path)
+    table[:, 3] = 3.3
+    np.savetxt(path, table)
+    assert main([str(path)]) == 1
+    assert "fewer than two edges" in capsys.readouterr().err
