@@ -6,7 +6,9 @@ module phase_gen (
     input  logic rst_n,
     output logic ch1,
     output logic ch2,
-    output logic sel
+    output logic sel,
+    output logic short1,
+    output logic short2
 );
 
   // JOHNSON COUNTER
@@ -26,5 +28,11 @@ module phase_gen (
     if (!rst_n) sel <= 1'b0;
     else        sel <= ch1 ^ ch2;
   end
+
+  // SHORT PHASES
+  // A short rises at a falling edge and falls at a rising one, so it is decoded rather than registered.
+  // Only one input of each decode changes at any edge, so the decodes cannot glitch.
+  assign short1 = ~sel & (ch1 == ch2);
+  assign short2 = sel & (ch1 != ch2);
 
 endmodule

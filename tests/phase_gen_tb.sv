@@ -8,11 +8,13 @@ module phase_gen_tb;
 
   logic clk = 1'b0;
   logic rst_n;  // starts at x so the first assertion is a negedge
-  logic ch1, ch2, sel;
+  logic ch1, ch2, sel, short1, short2;
 
   logic [7:0] ch1_table = 8'b11110000;
   logic [7:0] ch2_table = 8'b00111100;
   logic [7:0] sel_table = 8'b01100110;
+  logic [7:0] short1_table = 8'b00010001;
+  logic [7:0] short2_table = 8'b01000100;
 
   int passed = 0;
   int failures = 0;
@@ -23,9 +25,13 @@ module phase_gen_tb;
   logic sample_ch1 [EDGES];
   logic sample_ch2 [EDGES];
   logic sample_sel [EDGES];
+  logic sample_short1 [EDGES];
+  logic sample_short2 [EDGES];
   logic sample_rose [EDGES];
 
-  phase_gen dut (.clk(clk), .rst_n(rst_n), .ch1(ch1), .ch2(ch2), .sel(sel));
+  phase_gen dut (
+      .clk(clk), .rst_n(rst_n), .ch1(ch1), .ch2(ch2), .sel(sel), .short1(short1), .short2(short2)
+  );
 
   always #(HALF_PERIOD) clk = ~clk;
 
@@ -38,9 +44,9 @@ module phase_gen_tb;
   endtask
 
   task automatic check_known(input string what);
-    if ((^{ch1, ch2, sel}) === 1'bx) begin
+    if ((^{ch1, ch2, sel, short1, short2}) === 1'bx) begin
       unknown_outputs++;
-      $display("FAIL unknown outputs %s at %0t: %b%b%b", what, $time, ch1, ch2, sel);
+      $display("FAIL unknown outputs %s at %0t: %b%b%b%b%b", what, $time, ch1, ch2, sel, short1, short2);
     end
   endtask
 
@@ -55,7 +61,7 @@ module phase_gen_tb;
     @(posedge clk);
     #(HALF_PERIOD / 2.0);
     check_known("in reset");
-    check({ch1, ch2, sel} == 3'b000, "reset state");
+    check({ch1, ch2, sel, short1, short2} == 5'b00010, "reset state");
     @(posedge clk);
     #(offset) rst_n = 1'b1;
 
@@ -66,6 +72,8 @@ module phase_gen_tb;
       sample_ch1[i] = ch1;
       sample_ch2[i] = ch2;
       sample_sel[i] = sel;
+      sample_short1[i] = short1;
+      sample_short2[i] = short2;
       sample_rose[i] = clk;
     end
 
@@ -83,6 +91,8 @@ module phase_gen_tb;
       check(sample_ch1[i] == ch1_table[7 - slot], $sformatf("ch1 slot %0d offset %0.1f", slot, offset));
       check(sample_ch2[i] == ch2_table[7 - slot], $sformatf("ch2 slot %0d offset %0.1f", slot, offset));
       check(sample_sel[i] == sel_table[7 - slot], $sformatf("sel slot %0d offset %0.1f", slot, offset));
+      check(sample_short1[i] == short1_table[7 - slot], $sformatf("short1 slot %0d offset %0.1f", slot, offset));
+      check(sample_short2[i] == short2_table[7 - slot], $sformatf("short2 slot %0d offset %0.1f", slot, offset));
       if (!sample_rose[i])
         check(sample_sel[i] == (sample_ch1[i] ^ sample_ch2[i]), $sformatf("sel == ch1 ^ ch2 offset %0.1f", offset));
     end
