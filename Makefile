@@ -8,9 +8,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(wildcard rtl/*.sv)
 RTL_TESTS := $(wildcard tests/*_tb.sv)
 
-.PHONY: all setup netlists rtl test test-python test-rtl signoff pending check sim clean
+.PHONY: all setup netlists rtl cosim test test-python test-rtl signoff pending check sim clean
 
-all: netlists rtl
+all: netlists rtl cosim
 
 # SET-UP
 setup:
@@ -31,6 +31,10 @@ rtl: $(patsubst rtl/%.sv,build/rtl/%.vvp,$(RTL))
 build/rtl/%.vvp: rtl/%.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# CO-SIMULATION
+# spice/phase_gen_cosim.spice runs this file under Icarus through d_cosim.
+cosim: build/rtl/phase_gen.vvp
 
 # TESTS
 test: test-python test-rtl
