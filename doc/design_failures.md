@@ -25,3 +25,7 @@ Doubling the PMOS reference diode to w=4 halved the current of the mirrors that 
 ## bias reference too strong
 
 An rppd of l=40 um gave 86 uA an output, since the current goes as 1/R² in strong inversion. The resistor is now l=150 um, for 9.7 uA at tt.
+
+## level_shifter skew from the latch
+
+The first cut drove out from one latch node and out_b from the other, each through two inverters, with the cross-coupled pair on the outputs. The skew was about 300 ps at tt, because a latch node falls through its NMOS at once but rises only through the weak PMOS after the other node has fallen, and the output pair could not overcome the drivers. A stronger latch PMOS brought tt to 16 ps but left the latch unable to flip at ss_cold. Both outputs now start from one latch node, one inverter apart, and the driver widths set equal rise and fall, which gives 13 ps at tt, 15 ps at ss_cold and 18 ps at ff_hot.
