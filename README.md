@@ -11,13 +11,13 @@ Lemfill is a chopper-stabilized precision operational amplifier hard macro for I
        │ │                                ├─► (Gm + 2×40 pF)
        └─┴─►ichop─chop_ota─ochop─fill_mux─┘
             fill_channel 2 (trim[3:0])
- clk, rst_n ─► phase_gen (1.2 V) ─► level_shifter ×7 ─► ch1, ch2, sel (3.3 V)
+ clk, rst_n ─► phase_gen (1.2 V) ─► level_shifter ×9 ─► ch1, ch2, sel, short1, short2, trim (3.3 V)
  bias (self-biased, start-up) ─► 10 uA to every block
 ```
 
 ## Status and results
 
-The macro is not joined yet, so no row of the specification has a figure. The phase generator is written in SystemVerilog and passes its Icarus bench (`make test-rtl`: 1344 checks passed, 0 failed, no unknown output after reset, reset released in both clock phases and 1 ns either side of each edge). Two leaf cells, bias and main_amp, work in their own block benches (below). The other leaf cells are not built yet. Every row below stands in signoff/pending with its reason.
+The macro is not joined yet, so no row of the specification has a figure. The phase generator, with its short phases, is written in SystemVerilog and passes its Icarus bench (`make test-rtl`: 2104 checks passed, 0 failed, no unknown output after reset, reset released in both clock phases and 1 ns either side of each edge). In ngspice it runs as a d_cosim of the same RTL under Icarus (spice/phase_gen_cosim.spice), with the kit's sg13g2_buf_1 on each output. Three leaf cells, bias, main_amp and level_shifter, work in their own block benches (below). The other leaf cells are not built yet. Every row below stands in signoff/pending with its reason.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -54,6 +54,11 @@ Schematic figures from `signoff sim signoff/lemfill.toml BENCH --corner CORNER`,
 | main_amp_ac | unity-gain frequency into 20 pF (MHz) | 5.30 | 5.17 | 5.51 |
 | main_amp_ac | phase margin (deg) | 80.2 | 81.1 | 78.2 |
 | main_amp_ac | supply current with the 10 uA bench reference (uA) | 510.8 | 494.0 | 523.1 |
+| level_shifter | skew of out against out_b at avdd/2, worse crossing (ps) | 13 | 15 | 18 |
+| level_shifter | delay from the input buffer to out, worse edge (ns) | 1.155 | 2.058 | 1.068 |
+| level_shifter | avdd plus dvdd current at 400 kHz toggling (uA) | 0.58 | 0.52 | 0.67 |
+| phases | slots off the timing table, 20 slots after reset | 0 | 0 | 0 |
+| phases | sel against sel_b skew at a handover (ps) | 13 | 15 | 17 |
 
 The bias outputs move by -25 % and +36 % over the corners, which the blocks that mirror them must tolerate. main_amp's gain alone falls to 82.6 dB at ff_hot, so the composite gain row rests on the stabilization path there. The main_amp bench leaves cor_p and cor_n open, and the sign of the correction current at those nodes has not been simulated.
 
