@@ -17,7 +17,7 @@ Lemfill is a chopper-stabilized precision operational amplifier hard macro for I
 
 ## Status and results
 
-The macro is not joined yet, so no row of the specification has a figure. The phase generator is written in SystemVerilog and passes its Icarus bench (`make test-rtl`: 1344 checks passed, 0 failed, no unknown output after reset, reset released in both clock phases and 1 ns either side of each edge). Two leaf cells, bias and main_amp, work in their own block benches (below). The other leaf cells are not built yet. Every row below stands in signoff/pending with its reason.
+The macro is not joined yet, so no row of the specification has a figure. The phase generator is written in SystemVerilog and passes its Icarus bench (`make test-rtl`: 1344 checks passed, 0 failed, no unknown output after reset, reset released in both clock phases and 1 ns either side of each edge). Four leaf cells, bias, main_amp, integrator and cor_ota, work in their own block benches (below). The other leaf cells are not built yet. Every row below stands in signoff/pending with its reason.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -54,8 +54,19 @@ Schematic figures from `signoff sim signoff/lemfill.toml BENCH --corner CORNER`,
 | main_amp_ac | unity-gain frequency into 20 pF (MHz) | 5.30 | 5.17 | 5.51 |
 | main_amp_ac | phase margin (deg) | 80.2 | 81.1 | 78.2 |
 | main_amp_ac | supply current with the 10 uA bench reference (uA) | 510.8 | 494.0 | 523.1 |
+| integrator_ac | open-loop gain at 1 Hz (dB) | 81.9 | 81.4 | 81.7 |
+| integrator_ac | differential output swing within 3 dB of that gain (± V) | 0.85 | 0.60 | 1.10 |
+| integrator_ac | output common mode (V) | 1.612 | 1.766 | 1.474 |
+| integrator_ac | CMFB phase margin (deg) | 65.4 | 68.7 | 61.3 |
+| integrator_ac | supply current (uA) | 61.1 | 45.4 | 83.5 |
+| cor_ota_dc | gm_cor at zero input (uS) | 5.36 | 4.92 | 5.91 |
+| cor_ota_dc | gm_cor at ±0.3 V over its centre value | 0.998 | 0.998 | 0.999 |
+| cor_ota_dc | each tail (uA) | 4.85 | 3.59 | 6.65 |
+| cor_ota_dc | current from avdd, its own and its tails' (uA) | 14.9 | 11.0 | 20.4 |
+| cor_ota_dc | buffer offset shift at +0.33 V and -0.33 V (mV) | -5.24, +5.24 | -5.35, +5.35 | -5.16, +5.16 |
+| cor_ota_dc | f_x with gm_ota = 100 uS and C_int = 40 pF (kHz) | 6.32 | 6.45 | 6.23 |
 
-The bias outputs move by -25 % and +36 % over the corners, which the blocks that mirror them must tolerate. main_amp's gain alone falls to 82.6 dB at ff_hot, so the composite gain row rests on the stabilization path there. The main_amp bench leaves cor_p and cor_n open, and the sign of the correction current at those nodes has not been simulated.
+The bias outputs move by -25 % and +36 % over the corners, which the blocks that mirror them must tolerate. main_amp's gain alone falls to 82.6 dB at ff_hot, so the composite gain row rests on the stabilization path there. The main_amp bench leaves cor_p and cor_n open. In cor_ota_dc, a positive V(in_p) - V(in_n) of cor_ota draws more current from cor_p and lowers the buffer's output, and a current into the integrator's in_p (out of in_n) raises out_p - out_n. The integrator's output common mode comes from a two-diode reference, so it moves from 1.77 V at ss_cold to 1.47 V at ff_hot. f_x in cor_ota_dc uses the buffer's measured gm1, which follows the bias, so it hardly moves over the corners. The 100 uS of gm_ota in that figure is the nominal value, not a simulation.
 
 ## Set-up
 

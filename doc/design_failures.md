@@ -25,3 +25,11 @@ Doubling the PMOS reference diode to w=4 halved the current of the mirrors that 
 ## bias reference too strong
 
 An rppd of l=40 um gave 86 uA an output, since the current goes as 1/R² in strong inversion. The resistor is now l=150 um, for 9.7 uA at tt.
+
+## integrator folding sources and sinks at the edge of saturation
+
+The first cut set the PMOS cascode gate with a w=1 l=2 diode and the NMOS cascode gate with a w=1 l=4 diode, both at 2.5 uA. That left 0.28 V across the PMOS folding sources and 0.25 V across the NMOS sinks, only 0.04 V and 0.07 V above their Vdsat. The diodes are now l=5 and l=8, which puts 0.54 V and 0.42 V across them at tt and keeps at least 0.19 V of margin at ss_cold and ff_hot.
+
+## cor_ota transconductance low
+
+With four rppd segments of l=168 um, gm_cor was 4.68 uS against 5.4 uS. The pair's body effect (gmb/gm about 0.2) scales the degeneration, so gm_cor is about 1/((1 + gmb/gm) R/2 + 1/gm) and not 2/R. The segments are now l=144 um (293 kOhm in all), for 5.36 uS at tt.
