@@ -29,3 +29,11 @@ An rppd of l=40 um gave 86 uA an output, since the current goes as 1/R² in stro
 ## level_shifter skew from the latch
 
 The first cut drove out from one latch node and out_b from the other, each through two inverters, with the cross-coupled pair on the outputs. The skew was about 300 ps at tt, because a latch node falls through its NMOS at once but rises only through the weak PMOS after the other node has fallen, and the output pair could not overcome the drivers. A stronger latch PMOS brought tt to 16 ps but left the latch unable to flip at ss_cold. Both outputs now start from one latch node, one inverter apart, and the driver widths set equal rise and fall, which gives 13 ps at tt, 15 ps at ss_cold and 18 ps at ff_hot.
+
+## integrator folding sources and sinks at the edge of saturation
+
+The first cut set the PMOS cascode gate with a w=1 l=2 diode and the NMOS cascode gate with a w=1 l=4 diode, both at 2.5 uA. That left 0.28 V across the PMOS folding sources and 0.25 V across the NMOS sinks, only 0.04 V and 0.07 V above their Vdsat. The diodes are now l=5 and l=8, which puts 0.54 V and 0.42 V across them at tt and keeps at least 0.19 V of margin at ss_cold and ff_hot.
+
+## cor_ota transconductance low
+
+With four rppd segments of l=168 um, gm_cor was 4.68 uS against 5.4 uS. The pair's body effect (gmb/gm about 0.2) scales the degeneration, so gm_cor is about 1/((1 + gmb/gm) R/2 + 1/gm) and not 2/R. The segments are now l=144 um (293 kOhm in all), for 5.36 uS at tt.
