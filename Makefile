@@ -61,8 +61,7 @@ pending:
 check: setup all test signoff pending
 
 # MAIN JOB
-sim:
-	@grep -q '^name = "settle"' signoff/lemfill.toml || { echo "the settle bench is not in signoff/lemfill.toml yet: its blocks are not built (see signoff/pending)"; exit 1; }
+sim: setup all
 	signoff sim signoff/lemfill.toml settle --corner tt
 	$(PYTHON) -m lemfill.settle build/signoff/lemfill.sim.settle/spec/settle/tt/settle.txt --plot doc/settle_tt.png
 

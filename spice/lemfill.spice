@@ -1,16 +1,18 @@
 .subckt lemfill avdd dvdd vss inp inn out clk rst_n trim3 trim2 trim1 trim0
 
 * BIAS
-Xbias avdd vss ib_main ib_ch1 ib_ch2 ib_int ib_cor bias
+Xbias avdd vss ib_main ib_ch1 ib_ch2 ib_int ib_cor ib_rep1 ib_rep2 bias
 
 * MAIN AMPLIFIER
 Xmain avdd vss inp inn out ib_main cor_p cor_n main_amp
 
 * PHASES
-Xphase dvdd vss clk rst_n ch1_low ch2_low sel_low phase_gen_cosim
+Xphase dvdd vss clk rst_n ch1_low ch2_low sel_low short1_low short2_low phase_gen_cosim
 Xshift_ch1 dvdd avdd vss ch1_low ch1 ch1_b level_shifter
 Xshift_ch2 dvdd avdd vss ch2_low ch2 ch2_b level_shifter
 Xshift_sel dvdd avdd vss sel_low sel sel_b level_shifter
+Xshift_short1 dvdd avdd vss short1_low short1 short1_b level_shifter
+Xshift_short2 dvdd avdd vss short2_low short2 short2_b level_shifter
 
 * TRIM OF CHANNEL 2
 Xshift_t3 dvdd avdd vss trim3 t3 tb3 level_shifter
@@ -20,8 +22,10 @@ Xshift_t0 dvdd avdd vss trim0 t0 tb0 level_shifter
 
 * FILL-IN CHANNELS
 * Channel 1 holds code 8, so its tail equals channel 2's at the nominal code.
-Xchannel1 avdd vss inp inn int_p int_n ib_ch1 ch1 ch1_b sel sel_b avdd vss vss vss vss avdd avdd avdd fill_channel
-Xchannel2 avdd vss inp inn int_p int_n ib_ch2 ch2 ch2_b sel_b sel t3 t2 t1 t0 tb3 tb2 tb1 tb0 fill_channel
+Xchannel1 avdd vss inp inn int_p int_n ib_ch1 ib_rep1 ch1 ch1_b sel sel_b short1 short1_b
++ avdd vss vss vss vss avdd avdd avdd fill_channel
+Xchannel2 avdd vss inp inn int_p int_n ib_ch2 ib_rep2 ch2 ch2_b sel_b sel short2 short2_b
++ t3 t2 t1 t0 tb3 tb2 tb1 tb0 fill_channel
 
 * OFFSET LOOP
 Xintegrator avdd vss int_p int_n hold_p hold_n ib_int integrator
@@ -37,8 +41,14 @@ Xwire_ch2 ch2 vss cparasitic C=20f
 Xwire_ch2_b ch2_b vss cparasitic C=20f
 Xwire_sel sel vss cparasitic C=20f
 Xwire_sel_b sel_b vss cparasitic C=20f
+Xwire_short1 short1 vss cparasitic C=10f
+Xwire_short1_b short1_b vss cparasitic C=10f
+Xwire_short2 short2 vss cparasitic C=10f
+Xwire_short2_b short2_b vss cparasitic C=10f
 Xwire_int_p int_p vss cparasitic C=10f
 Xwire_int_n int_n vss cparasitic C=10f
+Xwire_hold_p hold_p vss cparasitic C=10f
+Xwire_hold_n hold_n vss cparasitic C=10f
 Xwire_cor_p cor_p vss cparasitic C=10f
 Xwire_cor_n cor_n vss cparasitic C=10f
 
