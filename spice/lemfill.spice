@@ -29,7 +29,8 @@ Xchannel2 avdd vss inp inn int_p int_n ib_ch2 ib_rep2 ch2 ch2_b sel_b sel short2
 
 * OFFSET LOOP
 Xintegrator avdd vss int_p int_n hold_p hold_n ib_int integrator
-Xcorrection avdd vss hold_p hold_n cor_p cor_n ib_cor cor_ota
+* cor_ota draws more from out_p when in_p is high, which lowers out, so its outputs cross.
+Xcorrection avdd vss hold_p hold_n cor_n cor_p ib_cor cor_ota
 
 * WIRE LOADS
 * Estimated at 0.1 fF/um for the routes that cross the macro.

@@ -37,3 +37,7 @@ The first cut set the PMOS cascode gate with a w=1 l=2 diode and the NMOS cascod
 ## cor_ota transconductance low
 
 With four rppd segments of l=168 um, gm_cor was 4.68 uS against 5.4 uS. The pair's body effect (gmb/gm about 0.2) scales the degeneration, so gm_cor is about 1/((1 + gmb/gm) R/2 + 1/gm) and not 2/R. The segments are now l=144 um (293 kOhm in all), for 5.36 uS at tt.
+
+## Offset loop ran away in the joined macro
+
+The first join connected cor_ota's out_p to cor_p. With a 2 mV skew the integrator ramped the wrong way and the period-mean error grew from -3.2 mV to -6.8 mV in 30 us (settle bench shortened to 40 us, tt). cor_ota draws more current from out_p when in_p is high, which lowers the buffer's output, while a positive input error makes the integrator's output difference rise. Its outputs now cross (out_p to cor_n), and the same bench settles with a time constant of 26 us.
