@@ -1,4 +1,4 @@
-.subckt fill_channel avdd vss inp inn int_p int_n ib ch ch_b on on_b t3 t2 t1 t0 tb3 tb2 tb1 tb0
+.subckt fill_channel avdd vss inp inn int_p int_n ib ib_rep ch ch_b on on_b sh sh_b t3 t2 t1 t0 tb3 tb2 tb1 tb0
 
 * INPUT CHOPPER
 Xinput avdd vss inp inn chopped_p chopped_n ch ch_b chopper
@@ -10,6 +10,21 @@ Xota avdd vss chopped_p chopped_n ota_p ota_n ib t3 t2 t1 t0 tb3 tb2 tb1 tb0 cho
 Xoutput avdd vss ota_p ota_n demod_p demod_n ch ch_b chopper
 
 * FILL-IN MULTIPLEXER
-Xmux avdd vss demod_p demod_n int_p int_n on on_b fill_mux
+Xmux avdd vss demod_p demod_n int_p int_n on on_b sh sh_b ib_rep fill_mux
+
+* WIRE LOADS
+* Inputs, integrator lines, bias and phase lines run across the macro. The trim lines are static.
+Xwire_inp inp vss cparasitic C=5f
+Xwire_inn inn vss cparasitic C=5f
+Xwire_int_p int_p vss cparasitic C=5f
+Xwire_int_n int_n vss cparasitic C=5f
+Xwire_ib ib vss cparasitic C=5f
+Xwire_ib_rep ib_rep vss cparasitic C=5f
+Xwire_ch ch vss cparasitic C=5f
+Xwire_ch_b ch_b vss cparasitic C=5f
+Xwire_on on vss cparasitic C=5f
+Xwire_on_b on_b vss cparasitic C=5f
+Xwire_sh sh vss cparasitic C=5f
+Xwire_sh_b sh_b vss cparasitic C=5f
 
 .ends fill_channel
