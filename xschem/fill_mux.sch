@@ -424,7 +424,7 @@ C {devices/lab_pin.sym} 1220 1530 0 0 {name=l135 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 1500 0 0 {name=l136 sig_type=std_logic lab=vss}
 T {20 uA tail, 2:1 of MRB, so the replica's common mode floats} 1240 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1500 0 0 {name=MRM
-w=2.5e-6
+w=1e-6
 l=2e-6
 ng=1
 m=1
@@ -434,9 +434,9 @@ C {devices/lab_pin.sym} 1620 1470 0 0 {name=l137 sig_type=std_logic lab=rep_bp}
 C {devices/lab_pin.sym} 1580 1500 0 0 {name=l138 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1620 1530 0 0 {name=l139 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 1500 0 0 {name=l140 sig_type=std_logic lab=vss}
-T {2.5 uA} 1640 1540 0 0 0.2 0.2 {}
+T {1 uA, the least that sets the PMOS sources} 1640 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MRD
-w=2.5e-6
+w=1e-6
 l=2e-6
 ng=1
 m=1
@@ -446,7 +446,7 @@ C {devices/lab_pin.sym} 20 1830 0 0 {name=l141 sig_type=std_logic lab=rep_bp}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l142 sig_type=std_logic lab=rep_bp}
 C {devices/lab_pin.sym} 20 1770 0 0 {name=l143 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 20 1800 0 0 {name=l144 sig_type=std_logic lab=avdd}
-T {PMOS reference, one unit} 40 1840 0 0 0.2 0.2 {}
+T {PMOS reference} 40 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 1800 0 0 {name=MRS1
 w=10e-6
 l=2e-6
@@ -458,7 +458,7 @@ C {devices/lab_pin.sym} 420 1830 0 0 {name=l145 sig_type=std_logic lab=rep_p}
 C {devices/lab_pin.sym} 380 1800 0 0 {name=l146 sig_type=std_logic lab=rep_bp}
 C {devices/lab_pin.sym} 420 1770 0 0 {name=l147 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 420 1800 0 0 {name=l148 sig_type=std_logic lab=avdd}
-T {10 uA into the diode, four units} 440 1840 0 0 0.2 0.2 {}
+T {10 uA into the diode, ten times MRD} 440 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 1800 0 0 {name=MRS2
 w=10e-6
 l=2e-6

@@ -142,7 +142,8 @@ let back = v(xfree.xota.cm)/v(xfree.xota.vcmfb)
 let loop = -{$forward_plot}.forward*back
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
-meas ac cmfb_dc_db find loop_db at=1k
+meas ac loop_dc_db find loop_db at=1k
+let cmfb_dc_db = loop_dc_db
 meas ac cmfb_ugf when loop_db=0
 meas ac phase_ugf find loop_deg when loop_db=0
 let cmfb_ugf_mhz = cmfb_ugf/1e6
