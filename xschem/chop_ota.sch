@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 420 300 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {low W/L sets the NMOS cascode gate} 440 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 800 300 0 0 {name=RRT
 w=0.5e-6
-l=290e-6
+l=297e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 800 330 0 0 {name=l30 sig_type=std_logic lab=vref}
 T {upper leg of the CMFB reference, about 2 uA} 840 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1200 300 0 0 {name=RRB
 w=0.5e-6
-l=142e-6
+l=135e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -323,7 +323,7 @@ C {devices/lab_pin.sym} 380 1500 0 0 {name=l94 sig_type=std_logic lab=in_n}
 C {devices/lab_pin.sym} 420 1530 0 0 {name=l95 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 420 1500 0 0 {name=l96 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 1500 0 0 {name=MPF1
-w=32.5e-6
+w=34e-6
 l=1e-6
 ng=13
 m=1
@@ -335,7 +335,7 @@ C {devices/lab_pin.sym} 820 1470 0 0 {name=l99 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 820 1500 0 0 {name=l100 sig_type=std_logic lab=avdd}
 T {15 uA, fixed part of the folding source} 840 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1500 0 0 {name=MPF2
-w=32.5e-6
+w=34e-6
 l=1e-6
 ng=13
 m=1
@@ -459,7 +459,7 @@ m=1}
 C {devices/lab_pin.sym} 400 2070 0 0 {name=l139 sig_type=std_logic lab=out_n}
 C {devices/lab_pin.sym} 400 2130 0 0 {name=l140 sig_type=std_logic lab=cm}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 2100 0 0 {name=MC1
-w=2e-6
+w=1e-6
 l=1e-6
 ng=1
 m=1
@@ -469,9 +469,9 @@ C {devices/lab_pin.sym} 820 2070 0 0 {name=l141 sig_type=std_logic lab=cmd}
 C {devices/lab_pin.sym} 780 2100 0 0 {name=l142 sig_type=std_logic lab=cm}
 C {devices/lab_pin.sym} 820 2130 0 0 {name=l143 sig_type=std_logic lab=ctail}
 C {devices/lab_pin.sym} 820 2100 0 0 {name=l144 sig_type=std_logic lab=vss}
-T {CMFB pair, 4 uA a side} 840 2140 0 0 0.2 0.2 {}
+T {CMFB pair, 4 uA a side, low gm/Id keeps the loop near 15 MHz} 840 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2100 0 0 {name=MC2
-w=2e-6
+w=1e-6
 l=1e-6
 ng=1
 m=1

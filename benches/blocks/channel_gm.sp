@@ -88,8 +88,12 @@ let tail8_ua = tail_code8*1e6
 set tail8 = "$&tail_code8"
 let vhigh = v(high)
 set logic_high = "$&vhigh"
+let replica_ua = 1e6*(@n.xheld.xmux.xmrt.nsg13_hv_nmos[ids] + @n.xheld.xmux.xmrm.nsg13_hv_nmos[ids])
+let ota_idd_ua = i(vheld)*1e6 - replica_ua
 echo "vout_cm = $&vout_cm"
 echo "tail_code8_ua = $&tail8_ua"
+echo "replica_ua = $&replica_ua"
+echo "ota_idd_ua = $&ota_idd_ua"
 
 * CODE 0
 alter vt3 dc = 0
@@ -129,6 +133,25 @@ alter vt0 dc = 0
 alter vtb2 dc = $logic_high
 alter vtb1 dc = $logic_high
 alter vtb0 dc = $logic_high
+
+* INPUT COMMON-MODE RANGE
+alter vcm dc = 1.3
+dc vdiff -1m 1m 1m
+let iout = i(vheld_p) - i(vheld_n)
+let vin = v(inp) - v(inn)
+let gm_cm_low_us = 1e6*(iout[2] - iout[0])/(vin[2] - vin[0])
+let vout_cm_low = (v(free_p)[1] + v(free_n)[1])/2
+echo "gm_cm_low_us = $&gm_cm_low_us"
+echo "vout_cm_low = $&vout_cm_low"
+alter vcm dc = 2.3
+dc vdiff -1m 1m 1m
+let iout = i(vheld_p) - i(vheld_n)
+let vin = v(inp) - v(inn)
+let gm_cm_high_us = 1e6*(iout[2] - iout[0])/(vin[2] - vin[0])
+let vout_cm_high = (v(free_p)[1] + v(free_n)[1])/2
+echo "gm_cm_high_us = $&gm_cm_high_us"
+echo "vout_cm_high = $&vout_cm_high"
+alter vcm dc = 1.8
 
 * CMFB LOOP
 alter @isense[acmag] = 1
