@@ -67,6 +67,13 @@ Xload_n free_n vss cap_cmim w=8.2e-6 l=8.2e-6 m=1
 Isense 0 xfree.xota.cm dc 0 ac 0
 Igate 0 xfree.xota.vcmfb dc 0 ac 0
 
+* NODE PROBES
+* The swapped node is the OTA side of the input chopper. The output node is driven differentially,
+* which leaves the CMFB out of its admittance.
+Iswap 0 xheld.chopped_p dc 0 ac 0
+Iout_p 0 xheld.ota_p dc 0 ac 0
+Iout_n xheld.ota_n 0 dc 0 ac 0
+
 .control
 set num_threads=1
 
@@ -152,6 +159,20 @@ let vout_cm_high = (v(free_p)[1] + v(free_n)[1])/2
 echo "gm_cm_high_us = $&gm_cm_high_us"
 echo "vout_cm_high = $&vout_cm_high"
 alter vcm dc = 1.8
+
+* NODE CAPACITANCES AT 10 MHZ
+alter @iswap[acmag] = 1
+ac lin 1 10meg 10meg
+let c_swap_ff = 1e15*imag(1/v(xheld.chopped_p))/(2*pi*10meg)
+echo "c_swap_ff = $&c_swap_ff"
+alter @iswap[acmag] = 0
+alter @iout_p[acmag] = 1
+alter @iout_n[acmag] = 1
+ac lin 1 10meg 10meg
+let c_out_ff = 1e15*imag(1/v(xheld.ota_p))/(2*pi*10meg)
+echo "c_out_ff = $&c_out_ff"
+alter @iout_p[acmag] = 0
+alter @iout_n[acmag] = 0
 
 * CMFB LOOP
 alter @isense[acmag] = 1
