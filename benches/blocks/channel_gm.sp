@@ -1,4 +1,4 @@
-fill channel transconductance, trim step, output common mode and CMFB margin
+fill channel transconductance, trim step, output common mode, node capacitances and CMFB margin
 .options method=gear reltol=1e-4
 
 * SUPPLY
@@ -9,9 +9,7 @@ Vfree avdd avdd_free 0
 
 * BIAS
 Xbias avdd vss ib_main ib_ch1 ib_ch2 ib_int ib_cor ib_rep1 ib_rep2 bias
-XLmain ib_main ib_main vss vss sg13_hv_nmos w=2e-6 l=2e-6 ng=1 m=1
 XLint ib_int ib_int vss vss sg13_hv_nmos w=2e-6 l=2e-6 ng=1 m=1
-XLcor ib_cor ib_cor vss vss sg13_hv_nmos w=2e-6 l=2e-6 ng=1 m=1
 
 * PHASES
 * Frozen: chopper straight, channel on the integrator, short open.
@@ -22,6 +20,8 @@ Ron high on 1k
 Ron_b vss on_b 1k
 Rsh vss sh 1k
 Rsh_b high sh_b 1k
+Ridle_on vss idle_on 1k
+Ridle_on_b high idle_on_b 1k
 
 * TRIM
 * Code 8 to start with; the control block rewrites the sources for codes 0 and 15.
@@ -61,15 +61,25 @@ Xfree avdd_free vss inp inn free_p free_n ib_ch2 ib_rep2 ch ch_b on on_b sh sh_b
 Xload_p free_p vss cap_cmim w=8.2e-6 l=8.2e-6 m=1
 Xload_n free_n vss cap_cmim w=8.2e-6 l=8.2e-6 m=1
 
+* IDLE CHANNEL
+* Handed away, so the replica loads its outputs. It borrows two spare outputs of the bias block,
+* and its integrator pins sit at 1.6 V behind the open switches.
+Xidle avdd vss inp inn idle_p idle_n ib_main ib_cor ch ch_b idle_on idle_on_b sh sh_b t3 t2 t1 t0 tb3 tb2 tb1 tb0 fill_channel
+Vidle_p idle_p 0 1.6
+Vidle_n idle_n 0 1.6
+
 * CMFB LOOP PROBES
 * The loop is cut at its sense node by two current injections, one into the sense node and one
 * into the CMFB output. With both responses the loop gain is the product of the two transfers.
 Isense 0 xfree.xota.cm dc 0 ac 0
 Igate 0 xfree.xota.vcmfb dc 0 ac 0
+Isense_idle 0 xidle.xota.cm dc 0 ac 0
+Igate_idle 0 xidle.xota.vcmfb dc 0 ac 0
 
 * NODE PROBES
-* The swapped node is the OTA side of the input chopper. The output node is driven differentially,
-* which leaves the CMFB out of its admittance.
+* The swapped node is the OTA side of the input chopper. The inputs' own capacitance, seen through
+* the closed switch, adds a few fF, so that figure errs high. The output node is driven
+* differentially, which leaves the CMFB out of its admittance.
 Iswap 0 xheld.chopped_p dc 0 ac 0
 Iout_p 0 xheld.ota_p dc 0 ac 0
 Iout_n xheld.ota_n 0 dc 0 ac 0
@@ -195,5 +205,25 @@ let cmfb_pm_deg = 180 + phase_ugf
 echo "cmfb_dc_db = $&cmfb_dc_db"
 echo "cmfb_ugf_mhz = $&cmfb_ugf_mhz"
 echo "cmfb_pm_deg = $&cmfb_pm_deg"
+
+* CMFB LOOP INTO THE REPLICA
+alter @igate[acmag] = 0
+alter @isense_idle[acmag] = 1
+ac dec 40 1k 10g
+let forward = v(xidle.xota.vcmfb)/v(xidle.xota.cm)
+set forward_plot = $curplot
+alter @isense_idle[acmag] = 0
+alter @igate_idle[acmag] = 1
+ac dec 40 1k 10g
+let back = v(xidle.xota.cm)/v(xidle.xota.vcmfb)
+let loop = -{$forward_plot}.forward*back
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac idle_ugf when loop_db=0
+meas ac idle_phase_ugf find loop_deg when loop_db=0
+let cmfb_idle_ugf_mhz = idle_ugf/1e6
+let cmfb_idle_pm_deg = 180 + idle_phase_ugf
+echo "cmfb_idle_ugf_mhz = $&cmfb_idle_ugf_mhz"
+echo "cmfb_idle_pm_deg = $&cmfb_idle_pm_deg"
 .endc
 .end

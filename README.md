@@ -17,7 +17,7 @@ Lemfill is a chopper-stabilized precision operational amplifier hard macro for I
 
 ## Status and results
 
-The macro is not joined yet, so no row of the specification has a figure. The phase generator is written in SystemVerilog and passes its Icarus bench (`make test-rtl`: 1344 checks passed, 0 failed, no unknown output after reset, reset released in both clock phases and 1 ns either side of each edge). Two leaf cells, bias and main_amp, work in their own block benches (below). The other leaf cells are not built yet. Every row below stands in signoff/pending with its reason.
+The macro is not joined yet, so no row of the specification has a figure. The phase generator is written in SystemVerilog and passes its Icarus bench (`make test-rtl`: 1344 checks passed, 0 failed, no unknown output after reset, reset released in both clock phases and 1 ns either side of each edge). Five leaf cells work in their own block benches (below): bias, main_amp, and chop_ota, chopper and fill_mux, which are simulated together as fill_channel. The integrator, cor_ota and level_shifter are not built yet. Every row below stands in signoff/pending with its reason.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -54,8 +54,22 @@ Schematic figures from `signoff sim signoff/lemfill.toml BENCH --corner CORNER`,
 | main_amp_ac | unity-gain frequency into 20 pF (MHz) | 5.30 | 5.17 | 5.51 |
 | main_amp_ac | phase margin (deg) | 80.2 | 81.1 | 78.2 |
 | main_amp_ac | supply current with the 10 uA bench reference (uA) | 510.8 | 494.0 | 523.1 |
+| channel_gm | chop_ota gm, outputs held at 1.6 V (uS) | 97.9 | 100.7 | 101.7 |
+| channel_gm | gm at 1.3 V and 2.3 V input common mode (uS) | 94.1, 100.5 | 95.9, 103.8 | 98.2, 104.0 |
+| channel_gm | tail trim step, codes 0 to 15 (% a code) | 0.495 | 0.495 | 0.495 |
+| channel_gm | free output common mode at 1.8 V input (V) | 1.595 | 1.549 | 1.657 |
+| channel_gm | free output common mode at 1.3 V and 2.3 V input (V) | 1.634, 1.565 | 1.587, 1.520 | 1.698, 1.625 |
+| channel_gm | CMFB phase margin into 0.1 pF a side, into the replica (deg) | 69.7, 58.9 | 68.1, 54.8 | 70.3, 62.0 |
+| channel_gm | swapped node capacitance, input chopper plus chop_ota (fF) | 14.0 | 12.1 | 15.1 |
+| channel_gm | output node capacitance, OTA to multiplexer (fF) | 20.4 | 20.4 | 20.3 |
+| channel_gm | channel supply current, of which the replica (uA) | 85.4, 21.5 | 61.4, 16.1 | 120.0, 29.3 |
+| channel_handover | step of the OTA output node at hand-back (mV) | -0.031 | -0.161 | 0.022 |
+| channel_handover | charge into int_p minus int_n per handover (fC) | -0.00072 | 0.0020 | -0.0023 |
+| channel_handover | that charge over the signal current (ps) | -3.8 | 10.2 | -11.8 |
 
 The bias outputs move by -25 % and +36 % over the corners, which the blocks that mirror them must tolerate. main_amp's gain alone falls to 82.6 dB at ff_hot, so the composite gain row rests on the stabilization path there. The main_amp bench leaves cor_p and cor_n open, and the sign of the correction current at those nodes has not been simulated.
+
+The chop_ota input device is w=2 um l=0.5 um, 1 um2 of gate. Its swapped node figure includes a few fF of the inputs seen through the closed switch, and the wiring on the OTA side, not drawn yet, comes on top of it. The handover bench runs two channels in turn into 4 pF a side with an rppd of 16 kOhm across the pair, standing in for the integrator's input at about 2/gm of its input pair. The replica matches that resistor at tt but not its corner shifts, so the node step and charge at ss_cold and ff_hot are partly the stand-in's. The handover figures have no limit yet.
 
 ## Set-up
 

@@ -25,3 +25,23 @@ Doubling the PMOS reference diode to w=4 halved the current of the mirrors that 
 ## bias reference too strong
 
 An rppd of l=40 um gave 86 uA an output, since the current goes as 1/R² in strong inversion. The resistor is now l=150 um, for 9.7 uA at tt.
+
+## chop_ota folding node collapsed
+
+The first netlist sized the bias mirrors in fingers of 2.5 um against a reference diode of 0.5 um fingers at 0.2 uA/um, so each mirror gave half its intended current. The folding sources delivered 6.7 uA against a 10 uA input device, the folding node fell to the tail and the cascodes carried nothing. Every mirror of ib now counts the diode's 0.5 um fingers.
+
+## chop_ota outputs beyond the CMFB's range
+
+With 16 units in the fixed folding sources the PMOS side gave 3.3 uA a side more than the input pair and sinks took, because the NMOS mirror that feeds the PMOS reference runs at 1.9 V more drain voltage than the ib diode and carries 14 % more. The CMFB controls only 4 uA a side and could not take it back, so the free outputs sat at 1.76 V. The fixed sources are now w=34 um (about 15 uA), and the free outputs sit at 1.595 V at tt.
+
+## chop_ota reference moved the wrong way at ff_hot
+
+The first CMFB reference fed its diode from the rhigh divider, whose current rises at ff_hot, so the diode's Vgs rose with avdd instead of falling and vref spanned 1.53 V to 1.77 V over the corners. The diode now takes 4 uA from the bias mirror and falls at ff_hot, and the free outputs span 1.55 V to 1.66 V.
+
+## chop_ota CMFB margin into the replica
+
+With a CMFB pair of w=2 l=1 the loop crossed at 30 MHz with 51 deg of margin while the replica loaded the outputs, short of the 60 deg aim. The pair is now w=1 l=1, which gives 59 deg at 24 MHz there and 70 deg at 14 MHz into the integrator's stand-in at tt.
+
+## fill_channel handover charge below the solver's tolerance
+
+At reltol=1e-4 the handover bench read -22 ps from a 1.05 us window, since an error of 1e-4 of the 190 nA signal current, integrated over the window, exceeds the charge sought. The bench now integrates 210 ns around each edge and runs its transient at reltol=1e-6. On the same schematic a run at 1e-5 over the long window read -5.5 ps against -5.1 ps.
