@@ -12,7 +12,7 @@ Xbias avdd vss ib_main ib_ch1 ib_ch2 ib_int ib_cor ib_rep1 ib_rep2 bias
 XLint ib_int ib_int vss vss sg13_hv_nmos w=2e-6 l=2e-6 ng=1 m=1
 
 * PHASES
-* Frozen: chopper straight, channel on the integrator, short open.
+* Frozen with the chopper straight, the channel on the integrator and the short open.
 Vhigh high 0 {vdd}
 Rch high ch 1k
 Rch_b vss ch_b 1k
@@ -24,7 +24,7 @@ Ridle_on vss idle_on 1k
 Ridle_on_b high idle_on_b 1k
 
 * TRIM
-* Code 8 to start with; the control block rewrites the sources for codes 0 and 15.
+* Code 8 to start with. The control block rewrites the sources for codes 0 and 15.
 Vt3 t3_drive 0 {vdd}
 Vt2 t2_drive 0 0
 Vt1 t1_drive 0 0
