@@ -78,7 +78,8 @@ Igate_idle 0 xidle.xota.vcmfb dc 0 ac 0
 
 * NODE PROBES
 * The swapped node is the OTA side of the input chopper. The inputs' own capacitance, seen through
-* the closed switch, adds a few fF, so that figure errs high. The output node is driven
+* the closed switch, adds a few fF, so that figure errs high. The real part of the same admittance
+* gives the input switch's resistance behind the 1 kOhm source. The output node is driven
 * differentially, which leaves the CMFB out of its admittance.
 Iswap 0 xheld.chopped_p dc 0 ac 0
 Iout_p 0 xheld.ota_p dc 0 ac 0
@@ -160,6 +161,11 @@ let gm_cm_low_us = 1e6*(iout[2] - iout[0])/(vin[2] - vin[0])
 let vout_cm_low = (v(free_p)[1] + v(free_n)[1])/2
 echo "gm_cm_low_us = $&gm_cm_low_us"
 echo "vout_cm_low = $&vout_cm_low"
+alter @iswap[acmag] = 1
+ac lin 1 10meg 10meg
+let r_switch_low_kohm = (1/real(1/v(xheld.chopped_p)) - 1k)/1k
+echo "r_switch_low_kohm = $&r_switch_low_kohm"
+alter @iswap[acmag] = 0
 alter vcm dc = 2.3
 dc vdiff -1m 1m 1m
 let iout = i(vheld_p) - i(vheld_n)
@@ -168,13 +174,20 @@ let gm_cm_high_us = 1e6*(iout[2] - iout[0])/(vin[2] - vin[0])
 let vout_cm_high = (v(free_p)[1] + v(free_n)[1])/2
 echo "gm_cm_high_us = $&gm_cm_high_us"
 echo "vout_cm_high = $&vout_cm_high"
+alter @iswap[acmag] = 1
+ac lin 1 10meg 10meg
+let r_switch_high_kohm = (1/real(1/v(xheld.chopped_p)) - 1k)/1k
+echo "r_switch_high_kohm = $&r_switch_high_kohm"
+alter @iswap[acmag] = 0
 alter vcm dc = 1.8
 
-* NODE CAPACITANCES AT 10 MHZ
+* NODE CAPACITANCES AND SWITCH AT 10 MHZ
 alter @iswap[acmag] = 1
 ac lin 1 10meg 10meg
 let c_swap_ff = 1e15*imag(1/v(xheld.chopped_p))/(2*pi*10meg)
+let r_switch_kohm = (1/real(1/v(xheld.chopped_p)) - 1k)/1k
 echo "c_swap_ff = $&c_swap_ff"
+echo "r_switch_kohm = $&r_switch_kohm"
 alter @iswap[acmag] = 0
 alter @iout_p[acmag] = 1
 alter @iout_n[acmag] = 1

@@ -62,6 +62,7 @@ Schematic figures from `signoff sim signoff/lemfill.toml BENCH --corner CORNER`,
 | channel_gm | CMFB phase margin into 0.1 pF a side, into the replica (deg) | 69.7, 58.9 | 68.1, 54.8 | 70.3, 62.0 |
 | channel_gm | swapped node capacitance, input chopper plus chop_ota (fF) | 14.0 | 12.1 | 15.1 |
 | channel_gm | output node capacitance, OTA to multiplexer (fF) | 20.4 | 20.4 | 20.3 |
+| channel_gm | input switch resistance at 1.3, 1.8 and 2.3 V (kOhm) | 2.5, 3.6, 7.8 | 2.6, 6.2, 8.1 | 2.5, 3.0, 4.3 |
 | channel_gm | channel supply current, of which the replica (uA) | 85.4, 21.5 | 61.4, 16.1 | 120.0, 29.3 |
 | channel_handover | step of the OTA output node at hand-back (mV) | -0.031 | -0.161 | 0.022 |
 | channel_handover | charge into int_p minus int_n per handover (fC) | -0.00072 | 0.0020 | -0.0023 |
