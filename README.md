@@ -70,8 +70,23 @@ Schematic figures from `signoff sim signoff/lemfill.toml BENCH --corner CORNER`,
 | cor_ota_dc | current from avdd, its own and its tails' (uA) | 14.9 | 11.0 | 20.4 |
 | cor_ota_dc | buffer offset shift at +0.33 V and -0.33 V (mV) | -5.24, +5.24 | -5.35, +5.35 | -5.16, +5.16 |
 | cor_ota_dc | f_x with gm_ota = 100 uS and C_int = 40 pF (kHz) | 6.32 | 6.45 | 6.23 |
+| channel_gm | chop_ota gm, outputs held at 1.6 V (uS) | 97.9 | 100.7 | 101.7 |
+| channel_gm | gm at 1.3 V and 2.3 V input common mode (uS) | 94.1, 100.5 | 95.9, 103.8 | 98.2, 104.0 |
+| channel_gm | tail trim step, codes 0 to 15 (% a code) | 0.495 | 0.495 | 0.495 |
+| channel_gm | free output common mode at 1.8 V input (V) | 1.595 | 1.549 | 1.657 |
+| channel_gm | free output common mode at 1.3 V and 2.3 V input (V) | 1.634, 1.565 | 1.587, 1.520 | 1.698, 1.625 |
+| channel_gm | CMFB phase margin into 0.1 pF a side, into the replica (deg) | 69.7, 58.9 | 68.1, 54.8 | 70.3, 62.0 |
+| channel_gm | swapped node capacitance, input chopper plus chop_ota (fF) | 14.0 | 12.1 | 15.1 |
+| channel_gm | output node capacitance, OTA to multiplexer (fF) | 20.4 | 20.4 | 20.3 |
+| channel_gm | input switch resistance at 1.3, 1.8 and 2.3 V (kOhm) | 2.5, 3.6, 7.8 | 2.6, 6.2, 8.1 | 2.5, 3.0, 4.3 |
+| channel_gm | channel supply current, of which the replica (uA) | 85.4, 21.5 | 61.4, 16.1 | 120.0, 29.3 |
+| channel_handover | step of the OTA output node at hand-back (mV) | -0.031 | -0.161 | 0.022 |
+| channel_handover | charge into int_p minus int_n per handover (fC) | -0.00072 | 0.0020 | -0.0023 |
+| channel_handover | that charge over the signal current (ps) | -3.8 | 10.2 | -11.8 |
 
 The bias outputs move by -25 % and +36 % over the corners, which the blocks that mirror them must tolerate. main_amp's gain alone falls to 82.6 dB at ff_hot, so the composite gain row rests on the stabilization path there. The main_amp bench leaves cor_p and cor_n open. In cor_ota_dc, a positive V(in_p) - V(in_n) of cor_ota draws more current from cor_p and lowers the buffer's output, and a current into the integrator's in_p (out of in_n) raises out_p - out_n. The integrator's output common mode comes from a two-diode reference, so it moves from 1.77 V at ss_cold to 1.47 V at ff_hot. f_x in cor_ota_dc uses the buffer's measured gm1, which follows the bias, so it hardly moves over the corners. The 100 uS of gm_ota in that figure is the nominal value, not a simulation.
+
+The chop_ota input device is w=2 um l=0.5 um, 1 um2 of gate. Its swapped node figure includes a few fF of the inputs seen through the closed switch, and the wiring on the OTA side, not drawn yet, comes on top of it. The handover bench runs two channels in turn into 4 pF a side with an rppd of 16 kOhm across the pair, standing in for the integrator's input at about 2/gm of its input pair. The replica matches that resistor at tt but not its corner shifts, so the node step and charge at ss_cold and ff_hot are partly the stand-in's. The handover figures have no limit yet.
 
 ## Set-up
 
