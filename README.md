@@ -17,29 +17,35 @@ Lemfill is a chopper-stabilized precision operational amplifier hard macro for I
 
 ## Status and results
 
-The macro is not joined yet, so no row of the specification has a figure. The phase generator, with its short phases, is written in SystemVerilog and passes its Icarus bench (`make test-rtl`: 2104 checks passed, 0 failed, no unknown output after reset, reset released in both clock phases and 1 ns either side of each edge). In ngspice it runs as a d_cosim of the same RTL under Icarus (spice/phase_gen_cosim.spice), with the kit's sg13g2_buf_1 on each output. Five leaf cells, bias, main_amp, level_shifter, integrator and cor_ota, work in their own block benches (below). The other leaf cells are not built yet. Every row below stands in signoff/pending with its reason.
+The whole buffer is joined at transistor level in spice/lemfill.spice: the bias, the main amplifier, two fill-in channels (input chopper, chop_ota, output chopper and fill_mux each), the integrator, the correction OTA, nine level shifters and the phase generator. The phase generator runs in ngspice as a d_cosim of its RTL under Icarus (spice/phase_gen_cosim.spice), each output through the kit's sg13g2_buf_1 at dvdd. No ideal source, switch or amplifier sits in or between the blocks. The settle bench (benches/settle.sp) runs the macro as a unity-gain buffer into 20 pF with the 400 kHz clock running, alters the delvto of one main input device by 2 mV before the transient, starts both integrator outputs at their common mode, and measures the offset as means over whole chopping periods aligned to ch1 edges.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| open_loop_gain | ≥ 85 dB | not measured | | | |
-| unity_gain_bandwidth | ≥ 4 MHz | not measured | | | |
-| phase_margin | ≥ 55 deg | not measured | | | |
-| input_offset | ≤ 20 uV | not measured | | | |
-| input_noise | ≤ 25 nV/rtHz | not measured | | | |
-| imd_after_trim | ≤ -100 dBc | not measured | | | |
-| supply_current | ≤ 1.2 mA | not measured | | | |
-| bias_startup | ≤ 20 us | not measured | | | |
-| offset_settling | ≤ 250 us | not measured | | | |
-| offset_residual | ≤ 20 uV | not measured | | | |
-| cmfb_phase_margin | ≥ 45 deg | not measured | | | |
-| spike_charge_agreement | ≤ 30 % | not measured | | | |
+| offset_settling | ≤ 250 us | 111.3 us | tt | schematic | `signoff sim signoff/lemfill.toml settle --corner tt` |
+| offset_residual | ≤ 20 uV | 0.60 uV | tt | schematic | same run |
+| offset_residual | ≤ 20 uV | SS_RESIDUAL | ss_cold | schematic | `signoff sim signoff/lemfill.toml settle --corner ss_cold` |
+| offset_residual | ≤ 20 uV | 0.53 uV | ff_hot | schematic | `signoff sim signoff/lemfill.toml settle --corner ff_hot` |
+| open_loop_gain | ≥ 85 dB | not measured, ac bench not written | | | |
+| unity_gain_bandwidth | ≥ 4 MHz | not measured, ac bench not written | | | |
+| phase_margin | ≥ 55 deg | not measured, ac bench not written | | | |
+| input_offset | ≤ 20 uV | not measured, offset bench not written | | | |
+| input_noise | ≤ 25 nV/rtHz | not measured, noise bench not written | | | |
+| imd_after_trim | ≤ -100 dBc | not measured, model not built | | | |
+| supply_current | ≤ 1.2 mA | not measured, powerup bench not written | | | |
+| bias_startup | ≤ 20 us | not measured, powerup bench not written | | | |
+| cmfb_phase_margin | ≥ 45 deg | not measured, cmfb bench not written | | | |
+| spike_charge_agreement | ≤ 30 % | not measured, model and layout not built | | | |
 | logic_bench | 0 failures | not measured in signoff | | | |
 | logic_reset | 0 unknown | 0 in `make test-rtl` | none (Icarus) | RTL | `make test-rtl` |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | ≥ 0 ns, 0 | not measured | | | |
 | imd_after_trim_stretch (stretch) | ≤ -110 dBc | not measured | | | |
 | psrr_dc (stretch) | ≥ 100 dB | not measured | | | |
 
-The two stretch rows gate nothing, and signoff refuses a pending row under which nothing fails, so they are printed by `signoff run` as not measured rather than listed in signoff/pending.
+The settling times at the other corners are SS_SETTLE us at ss_cold and 91.3 us at ff_hot (same runs). The period-mean offset falls with a time constant of about 26 us at tt, which puts the crossover of the stabilization path near 6 kHz, and the integrator's output difference peaks at 0.12 V at tt. Each settle run takes about 21 CPU minutes. Its steps are held at or below 2 ns, because with 5 ns steps the kit's buffers after the co-simulated logic stopped at a reset edge with "timestep too small" at ff_hot.
+
+![Period-mean offset of the settle bench at tt](doc/settle_tt.png)
+
+The phase generator passes its Icarus bench (`make test-rtl`: 2104 checks passed, 0 failed, no unknown output after reset), which releases reset in both clock phases and 1 ns either side of each edge and checks ch1, ch2, sel, short1 and short2 in every slot. Every row still unmet stands in signoff/pending with its reason. The two stretch rows gate nothing, and signoff refuses a pending row under which nothing fails, so `signoff run` prints them as not measured rather than listing them in signoff/pending.
 
 ## Block results
 
@@ -48,8 +54,8 @@ Schematic figures from `signoff sim signoff/lemfill.toml BENCH --corner CORNER`,
 | Bench | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | bias_start | each output current (uA) | 9.69 | 7.24 | 13.22 |
-| bias_start | start-up after avdd at 90 % (us) | 0.13 | 0.17 | 0 (settled before 90 %) |
-| bias_start | supply current (uA) | 59.3 | 44.5 | 80.6 |
+| bias_start | start-up after avdd at 90 % (us) | 0.19 | 0.27 | 0 (settled before 90 %) |
+| bias_start | supply current, seven outputs (uA) | 78.7 | 59.0 | 107.0 |
 | main_amp_ac | open-loop gain (dB) | 98.4 | 103.9 | 82.6 |
 | main_amp_ac | unity-gain frequency into 20 pF (MHz) | 5.30 | 5.17 | 5.51 |
 | main_amp_ac | phase margin (deg) | 80.2 | 81.1 | 78.2 |
@@ -93,25 +99,27 @@ The chop_ota input device is w=2 um l=0.5 um, 1 um2 of gate. Its swapped node fi
 On a fresh machine:
 
 ```
-make sim      # main job: the settle bench of the buffer at typical (not built yet; it says so and exits 1)
+make sim      # main job: the settle bench of the buffer at tt, its figures and doc/settle_tt.png
 .ci/run       # installs what the tests use, then runs make check
 ```
 
-`make check` installs the Python packages, netlists the xschem cells, compiles the RTL, runs the Python and Icarus tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
+`make check` installs the Python packages, netlists the xschem cells, compiles the RTL (also the object that d_cosim loads), runs the Python and Icarus tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help` is its manual). It judges the benches at the corners of signoff/lemfill.limits.toml, a copy of the locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+signoff/lemfill.toml lists the leaf blocks bias, main_amp, integrator, cor_ota and level_shifter, and fill_channel, whose schematic key carries spice/fill_channel.spice with the netlists of chop_ota, chopper and fill_mux. The macro benches include spice/lemfill.spice and spice/phase_gen_cosim.spice above them.
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells (schematic and symbol) |
-| spice/ | hand-written levels above the leaf cells |
+| spice/ | hand-written levels above the leaf cells and the d_cosim wrapper of the phase generator |
 | rtl/ | phase generator |
 | benches/ | ngspice decks of the specification's rows; benches/blocks/ for the leaf cells |
 | lemfill/ | measurement code (period means, settling) |
 | tests/ | Python and Icarus tests; tests/cases/ for inputs the project writes, tests/faults/ for planted faults |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review table and design failures |
+| doc/ | design review table, design failures and plots |
