@@ -35,9 +35,7 @@ XDUT avdd dvdd vss inp out out clk rst_n trim3 trim2 trim1 trim0 lemfill
 set num_threads=1
 save v(out) v(source) v(xdut.ch1) v(xdut.hold_p) v(xdut.hold_n)
 alter @n.xdut.xmain.xmip.nsg13_hv_nmos[delvto]=2m
-* Steps stay at or below 2 ns: with longer ones the kit's buffers after the co-simulated logic
-* stopped at a phase edge with 'timestep too small' at ff_hot.
-tran 10n 250u 0 2n
+tran 10n 250u
 let error = v(out) - v(source)
 let held = v(xdut.hold_p) - v(xdut.hold_n)
 wrdata settle.txt error v(xdut.ch1) held

@@ -10,8 +10,10 @@ Alogic [clk_d rst_n_d] [ch1_d ch2_d sel_d short1_d short2_d] phase_gen_model
 .model phase_gen_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/phase_gen.vvp"]
 
 * OUTPUT BRIDGES
+* 500 ps ramps into the kit's buffers: with 100 ps ramps the macro's transient stopped at a reset edge
+* with 'timestep too small' at ff_hot unless its steps were held at 2 ns. The buffers square the edges.
 Aoutputs [ch1_d ch2_d sel_d short1_d short2_d] [ch1_a ch2_a sel_a short1_a short2_a] output_bridge
-.model output_bridge dac_bridge(out_low=0 out_high={dvdd} t_rise=100p t_fall=100p)
+.model output_bridge dac_bridge(out_low=0 out_high={dvdd} t_rise=500p t_fall=500p)
 
 * BUFFERS
 Xch1 ch1 ch1_a dvdd vss sg13g2_buf_1

@@ -22,9 +22,9 @@ The whole buffer is joined at transistor level in spice/lemfill.spice: the bias,
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
 | offset_settling | ≤ 250 us | 111.3 us | tt | schematic | `signoff sim signoff/lemfill.toml settle --corner tt` |
-| offset_residual | ≤ 20 uV | 0.60 uV | tt | schematic | same run |
-| offset_residual | ≤ 20 uV | SS_RESIDUAL | ss_cold | schematic | `signoff sim signoff/lemfill.toml settle --corner ss_cold` |
-| offset_residual | ≤ 20 uV | 0.53 uV | ff_hot | schematic | `signoff sim signoff/lemfill.toml settle --corner ff_hot` |
+| offset_residual | ≤ 20 uV | 0.61 uV | tt | schematic | same run |
+| offset_residual | ≤ 20 uV | 0.48 uV | ss_cold | schematic | `signoff sim signoff/lemfill.toml settle --corner ss_cold` |
+| offset_residual | ≤ 20 uV | 0.54 uV | ff_hot | schematic | `signoff sim signoff/lemfill.toml settle --corner ff_hot` |
 | open_loop_gain | ≥ 85 dB | not measured, ac bench not written | | | |
 | unity_gain_bandwidth | ≥ 4 MHz | not measured, ac bench not written | | | |
 | phase_margin | ≥ 55 deg | not measured, ac bench not written | | | |
@@ -41,7 +41,7 @@ The whole buffer is joined at transistor level in spice/lemfill.spice: the bias,
 | imd_after_trim_stretch (stretch) | ≤ -110 dBc | not measured | | | |
 | psrr_dc (stretch) | ≥ 100 dB | not measured | | | |
 
-The settling times at the other corners are SS_SETTLE us at ss_cold and 91.3 us at ff_hot (same runs). The period-mean offset falls with a time constant of about 26 us at tt, which puts the crossover of the stabilization path near 6 kHz, and the integrator's output difference peaks at 0.12 V at tt. Each settle run takes about 21 CPU minutes. Its steps are held at or below 2 ns, because with 5 ns steps the kit's buffers after the co-simulated logic stopped at a reset edge with "timestep too small" at ff_hot.
+The settling times at the other corners are 101.3 us at ss_cold and 91.3 us at ff_hot (same runs), and settle_us moves in steps of one chopping period, since it is the end of the last period mean outside 20 uV. The period-mean offset falls with a time constant of about 26 us at tt, which puts the crossover of the stabilization path near 6 kHz, and the integrator's output difference peaks at 0.12 V at tt. A settle run took 10.3 CPU minutes at tt, 15.5 at ss_cold and 10.7 at ff_hot.
 
 ![Period-mean offset of the settle bench at tt](doc/settle_tt.png)
 

@@ -61,3 +61,7 @@ With a CMFB pair of w=2 l=1 the loop crossed at 30 MHz with 51 deg of margin whi
 ## fill_channel handover charge below the solver's tolerance
 
 At reltol=1e-4 the handover bench read -22 ps from a 1.05 us window, since an error of 1e-4 of the 190 nA signal current, integrated over the window, exceeds the charge sought. The bench now integrates 210 ns around each edge and runs its transient at reltol=1e-6. On the same schematic a run at 1e-5 over the long window read -5.5 ps against -5.1 ps.
+
+## Macro transient stopped at a reset edge at ff_hot
+
+With 100 ps ramps out of the d_cosim's dac_bridges, the settle bench stopped at ff_hot with "timestep too small" on the output of the kit's buffer after the logic, 5 ns after rst_n fell. Holding the steps at 2 ns got it through, at 21 CPU minutes a corner. The bridges now ramp in 500 ps into the buffers, which square the edges again, and the bench runs with ngspice's own step control at all three corners.
