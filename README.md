@@ -64,7 +64,7 @@ Schematic figures from `signoff sim signoff/lemfill.toml BENCH --corner CORNER`,
 | level_shifter | delay from the input buffer to out, worse edge (ns) | 1.155 | 2.058 | 1.068 |
 | level_shifter | avdd plus dvdd current at 400 kHz toggling (uA) | 0.58 | 0.52 | 0.67 |
 | phases | slots off the timing table, 20 slots after reset | 0 | 0 | 0 |
-| phases | sel against sel_b skew at a handover (ps) | 13 | 15 | 17 |
+| phases | sel against sel_b skew at a handover (ps) | 12 | 14 | 17 |
 | integrator_ac | open-loop gain at 1 Hz (dB) | 81.9 | 81.4 | 81.7 |
 | integrator_ac | differential output swing within 3 dB of that gain (± V) | 0.85 | 0.60 | 1.10 |
 | integrator_ac | output common mode (V) | 1.612 | 1.766 | 1.474 |
