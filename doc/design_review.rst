@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work. Each finding below keeps its failing case, its severity, the fix in the plan and the test or run that is to cover it. Only R5 has its covering run, since the macro is not joined; the status column says what was run.
+The plan was reviewed before design work. Each finding below keeps its failing case, its severity, the fix in the plan and the test or run that is to cover it. The status column says what was run on the joined macro and its blocks, and what is still open.
 
 .. list-table::
    :header-rows: 1
@@ -17,7 +17,7 @@ The plan was reviewed before design work. Each finding below keeps its failing c
      - blocks settling, residual, offset
      - 40 pF a side, split-tail cor_ota degenerated with rhigh to 4.5 uS, ±5 mV correction range
      - settle with a 5 mV skew at ss_cold and ff_hot printing the peak integrator output; ac prints f_x
-     - open, integrator and cor_ota not built
+     - open; the 5 mV run is not made yet. With the 2 mV skew the settle bench (schematic) settles at every corner and the integrator's output difference peaks at 0.12 V at tt and ss_cold and 0.09 V at ff_hot
    * - R2
      - gm1/(2π Cc) = 5 MHz at tt falls to about 4 MHz at ss_cold
      - blocks unity_gain_bandwidth
@@ -29,19 +29,19 @@ The plan was reviewed before design work. Each finding below keeps its failing c
      - blocks offset_residual
      - at least 70 dB above the main path at DC, f_x ≥ 5 kHz at ss_cold
      - ac prints the gain ratio; settle prints the residual at every corner
-     - open
+     - open; settle prints a residual of 0.61, 0.48 and 0.54 uV at tt, ss_cold and ff_hot (schematic), and the ac bench with the gain ratio is not written yet
    * - R4
      - sel and sel_b skew of one sign folds at 4 F_CH; a resistive shorting load drifts over corners
      - can block imd_after_trim at ss_cold
      - crossing point set by cross-coupled inverters, skew ≤ 50 ps; replica of the integrator input as shorting load
      - handover step of level_shifter and fill_mux at each corner
-     - open, cells drafted and not simulated
+     - open; the phases bench gives a sel against sel_b skew of 12, 14 and 17 ps at tt, ss_cold and ff_hot, and channel_handover runs the replica with signal current at each corner, but the step bench with the level shifter in place is not written yet
    * - R5
      - sel toggling on falling edges comes out of reset inverted on half of all resets
      - blocks imd_after_trim
      - sel is ch1 XOR ch2 registered on falling edges
      - Icarus bench with rst_n released in both clock phases and 1 ns either side of each edge
-     - covered: ``make test-rtl`` passes; with sel made a free toggle the same bench reports 280 failures
+     - covered: ``make test-rtl`` passes (2104 checks, short phases included); with sel made a free toggle the bench's earlier version (1344 checks) reported 280 failures, and the present one reports 196 failures for short1 decoded on ch1 != ch2
    * - R6
      - the chopped OTAs' offset leaves a triangle ripple far above 20 uV
      - blocks settling, residual, offset as worded
@@ -71,4 +71,4 @@ The plan was reviewed before design work. Each finding below keeps its failing c
      - costs the 30-minute aim
      - bisection trim in CI, sweeps as make targets
      - time of one settle run at ss_cold and of the whole of CI
-     - open, no settle run yet
+     - open; one settle run (schematic) took 10.3 CPU minutes at tt, 15.5 at ss_cold and 10.7 at ff_hot
