@@ -41,7 +41,7 @@ The whole buffer is joined at transistor level in spice/lemfill.spice: the bias,
 | imd_after_trim_stretch (stretch) | ≤ -110 dBc | not measured | | | |
 | psrr_dc (stretch) | ≥ 100 dB | not measured | | | |
 
-The settling times at the other corners are 101.3 us at ss_cold and 91.3 us at ff_hot (same runs), and settle_us moves in steps of one chopping period, since it is the end of the last period mean outside 20 uV. The period-mean offset falls with a time constant of about 26 us at tt, which puts the crossover of the stabilization path near 6 kHz, and the integrator's output difference peaks at 0.12 V at tt. A settle run took 10.3 CPU minutes at tt, 15.5 at ss_cold and 10.7 at ff_hot.
+The settling times at the other corners are 101.3 us at ss_cold and 91.3 us at ff_hot (same runs), and settle_us moves in steps of one chopping period, since it is the end of the last period mean outside 20 uV. The period-mean offset falls with a time constant of about 26 us at tt, which puts the crossover of the stabilization path near 6 kHz, and the integrator's output difference peaks at 0.12 V at tt. A settle run took 10.3 CPU minutes at tt, 15.5 at ss_cold and 10.7 at ff_hot. The whole of `.ci/run` in a fresh clone took 14.6 minutes on 8 cores and 34 CPU minutes, of which the three settle runs, which signoff runs side by side, are nearly all. signoff runs only the benches that a row reads, so the block benches are left to `signoff sim`.
 
 ![Period-mean offset of the settle bench at tt](doc/settle_tt.png)
 
