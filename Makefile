@@ -8,9 +8,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(wildcard rtl/*.sv)
 RTL_TESTS := $(wildcard tests/*_tb.sv)
 
-.PHONY: all setup netlists rtl cosim test test-python test-rtl signoff pending check sim clean
+.PHONY: all setup netlists rtl test test-python test-rtl signoff pending check sim clean
 
-all: netlists rtl cosim
+all: netlists rtl
 
 # SET-UP
 setup:
@@ -26,15 +26,12 @@ build/netlists/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@grep -qi '^\*\{0,2\} *\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 # LOGIC
+# spice/phase_gen_cosim.spice runs build/rtl/phase_gen.vvp under Icarus through d_cosim.
 rtl: $(patsubst rtl/%.sv,build/rtl/%.vvp,$(RTL))
 
 build/rtl/%.vvp: rtl/%.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
-
-# CO-SIMULATION
-# spice/phase_gen_cosim.spice runs this file under Icarus through d_cosim.
-cosim: build/rtl/phase_gen.vvp
 
 # TESTS
 test: test-python test-rtl

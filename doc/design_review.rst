@@ -35,7 +35,7 @@ The plan was reviewed before design work. Each finding below keeps its failing c
      - can block imd_after_trim at ss_cold
      - crossing point set by cross-coupled inverters, skew ≤ 50 ps; replica of the integrator input as shorting load
      - handover step of level_shifter and fill_mux at each corner
-     - open; the phases bench gives a sel against sel_b skew of 12, 14 and 17 ps at tt, ss_cold and ff_hot, and channel_handover runs the replica with signal current at each corner, but the step bench with the level shifter in place is not written yet
+     - open; the phases bench (schematic, ``signoff sim`` at each corner) gives a sel against sel_b skew of 12, 14 and 17 ps at tt, ss_cold and ff_hot, and channel_handover runs the replica with signal current at each corner, but the step bench with the level shifter in place is not written yet
    * - R5
      - sel toggling on falling edges comes out of reset inverted on half of all resets
      - blocks imd_after_trim
