@@ -7,7 +7,7 @@ Xbias avdd vss ib_main ib_ch1 ib_ch2 ib_int ib_cor ib_rep1 ib_rep2 bias
 Xmain avdd vss inp inn out ib_main cor_p cor_n main_amp
 
 * PHASES
-Xphase dvdd vss clk rst_n ch1_low ch2_low sel_low short1_low short2_low phase_gen_cosim
+Xphase dvdd vss clk rst_n ch1_low ch2_low sel_low short1_low short2_low phase_gen
 Xshift_ch1 dvdd avdd vss ch1_low ch1 ch1_b level_shifter
 Xshift_ch2 dvdd avdd vss ch2_low ch2 ch2_b level_shifter
 Xshift_sel dvdd avdd vss sel_low sel sel_b level_shifter

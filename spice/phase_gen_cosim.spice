@@ -1,4 +1,4 @@
-.subckt phase_gen_cosim dvdd vss clk rst_n ch1 ch2 sel short1 short2
+.subckt phase_gen dvdd vss clk rst_n ch1 ch2 sel short1 short2
 
 * INPUT BRIDGES
 * in_low equals in_high: a band between them passes a 5 ns edge through unknown, which Verilog takes as two posedges.
@@ -22,4 +22,4 @@ Xsel sel sel_a dvdd vss sg13g2_buf_1
 Xshort1 short1 short1_a dvdd vss sg13g2_buf_1
 Xshort2 short2 short2_a dvdd vss sg13g2_buf_1
 
-.ends phase_gen_cosim
+.ends phase_gen

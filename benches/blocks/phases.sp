@@ -15,7 +15,7 @@ Rclk clk_source clk 1k
 Vrst rst_source 0 PWL(0 {dvdd} 0.5u {dvdd} 0.505u 0 3.1u 0 3.105u {dvdd})
 Rrst rst_source rst_n 1k
 
-XDUT dvdd vss clk rst_n ch1 ch2 sel short1 short2 phase_gen_cosim
+XDUT dvdd vss clk rst_n ch1 ch2 sel short1 short2 phase_gen
 
 * LEVEL SHIFTERS
 Xch1 dvdd avdd vss ch1 ch1_hv ch1_hv_b level_shifter

@@ -17,7 +17,7 @@ Lemfill is a chopper-stabilized precision operational amplifier hard macro for I
 
 ## Status and results
 
-The whole buffer is joined at transistor level in spice/lemfill.spice: the bias, the main amplifier, two fill-in channels (input chopper, chop_ota, output chopper and fill_mux each), the integrator, the correction OTA, nine level shifters and the phase generator. The phase generator runs in ngspice as a d_cosim of its RTL under Icarus (spice/phase_gen_cosim.spice), each output through the kit's sg13g2_buf_1 at dvdd. No ideal source, switch or amplifier sits in or between the blocks. The settle bench (benches/settle.sp) runs the macro as a unity-gain buffer into 20 pF with the 400 kHz clock running, alters the delvto of one main input device by 2 mV before the transient, starts both integrator outputs at their common mode, and measures the offset as means over whole chopping periods aligned to ch1 edges.
+The whole buffer is joined at transistor level in spice/lemfill.spice: the bias, the main amplifier, two fill-in channels (input chopper, chop_ota, output chopper and fill_mux each), the integrator, the correction OTA, nine level shifters and the phase generator. The phase generator runs in ngspice as a d_cosim of its RTL under Icarus (spice/phase_gen_cosim.spice, subcircuit phase_gen), each output through the kit's sg13g2_buf_1 at dvdd. No ideal source, switch or amplifier sits in or between the blocks. The settle bench (benches/settle.sp) runs the macro as a unity-gain buffer into 20 pF with the 400 kHz clock running, alters the delvto of one main input device by 2 mV before the transient, starts both integrator outputs at their common mode, and measures the offset as means over whole chopping periods aligned to ch1 edges.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
