@@ -60,7 +60,7 @@ check: setup all test signoff pending
 # MAIN JOB
 sim: setup all
 	signoff sim signoff/lemfill.toml settle --corner tt
-	$(PYTHON) -m lemfill.settle build/signoff/lemfill.sim.settle/spec/settle/tt/settle.txt --plot doc/settle_tt.png
+	$(PYTHON) -m lemfill.settle build/signoff/lemfill.sim.settle/spec/settle/tt/buffer.txt --plot doc/settle_tt.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,51 @@
+* SUPPLIES
+Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {dvdd}
+Vvss vss 0 0
+
+* INPUT AND LOAD
+Vcm source 0 1.8
+Rinp source inp 1k
+Cload out vss 20p
+
+* CLOCK, RESET AND TRIM
+* rst_n starts high and falls after time 0, because the asynchronous reset acts only on an edge.
+Vclk clk_source 0 PULSE(0 {dvdd} 1.25u 5n 5n 1.245u 2.5u)
+Rclk clk_source clk 1k
+Vrst rst_source 0 PWL(0 {dvdd} 0.1u {dvdd} 0.105u 0 0.5u 0 0.505u {dvdd})
+Rrst rst_source rst_n 1k
+Rtrim3 dvdd trim3 1k
+Rtrim2 vss trim2 1k
+Rtrim1 vss trim1 1k
+Rtrim0 vss trim0 1k
+
+XDUT avdd dvdd vss inp out out clk rst_n trim3 trim2 trim1 trim0 lemfill
+
+* UNCORRECTED START
+* Both integrator outputs start at their common mode, so the loop settles from the whole offset.
+.param hold_cm=1.6
+.ic v(xdut.hold_p)={hold_cm} v(xdut.hold_n)={hold_cm}
+
+* SKEWS
+* A skew left at zero is not applied, so that it keeps the device's own mismatch draw.
+.csparam main_skew={main_skew}
+.csparam integrator_skew={integrator_skew}
+.csparam replica_skew={replica_skew}
+
+.control
+set num_threads=1
+save v(out) v(source) v(xdut.ch1) v(xdut.hold_p) v(xdut.hold_n)
+if main_skew ne 0
+  alter @n.xdut.xmain.xmip.nsg13_hv_nmos[delvto]=$&main_skew
+end
+if integrator_skew ne 0
+  alter @n.xdut.xintegrator.xmip.nsg13_hv_nmos[delvto]=$&integrator_skew
+end
+if replica_skew ne 0
+  alter @n.xdut.xchannel1.xmux.xmrp.nsg13_hv_nmos[delvto]=$&replica_skew
+end
+tran 10n 250u
+let error = v(out) - v(source)
+let held = v(xdut.hold_p) - v(xdut.hold_n)
+wrdata buffer.txt error v(xdut.ch1) held
+.endc

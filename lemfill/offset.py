@@ -1,0 +1,43 @@
+import argparse
+import sys
+
+import numpy as np
+
+from lemfill.periods import MeasureError, period_means, read_wrdata, rising_edges
+
+
+def measure(path, threshold=None):
+    time, columns = read_wrdata(path, ["error", "ch1", "held"])
+    phase = columns["ch1"]
+    if threshold is None:
+        threshold = 0.5 * (phase.min() + phase.max())
+    edges = rising_edges(time, phase, threshold)
+    ends, means = period_means(time, columns["error"], edges)
+    if means.size < 2:
+        raise MeasureError("fewer than two whole periods")
+    return {
+        "vos_uv": abs(means[-1]) * 1e6,
+        "vos_signed_uv": means[-1] * 1e6,
+        "vos_drift_uv": abs(means[-1] - means[-2]) * 1e6,
+        "ripple_uv": float(np.ptp(columns["error"][time >= ends[-2]])) * 1e6,
+        "peak_hold_v": float(np.max(np.abs(columns["held"]))),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="input offset as the mean of the last whole chopping period")
+    parser.add_argument("waveform")
+    parser.add_argument("--threshold", type=float, help="ch1 threshold in volts (default: mid-swing)")
+    args = parser.parse_args(argv)
+    try:
+        figures = measure(args.waveform, args.threshold)
+    except MeasureError as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
