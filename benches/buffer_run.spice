@@ -28,9 +28,14 @@ XDUT avdd dvdd vss inp out out clk rst_n trim3 trim2 trim1 trim0 lemfill
 
 * SKEWS
 * A skew left at zero is not applied, so that it keeps the device's own mismatch draw.
+* chopped_pairs_ideal clears the threshold mismatch of both chopped OTAs' input pairs.
+.param integrator_skew=0
+.param replica_skew=0
+.param chopped_pairs_ideal=0
 .csparam main_skew={main_skew}
 .csparam integrator_skew={integrator_skew}
 .csparam replica_skew={replica_skew}
+.csparam chopped_pairs_ideal={chopped_pairs_ideal}
 
 .control
 set num_threads=1
@@ -43,6 +48,12 @@ if integrator_skew ne 0
 end
 if replica_skew ne 0
   alter @n.xdut.xchannel1.xmux.xmrp.nsg13_hv_nmos[delvto]=$&replica_skew
+end
+if chopped_pairs_ideal ne 0
+  alter @n.xdut.xchannel1.xota.xmip.nsg13_hv_nmos[delvto]=0
+  alter @n.xdut.xchannel1.xota.xmin.nsg13_hv_nmos[delvto]=0
+  alter @n.xdut.xchannel2.xota.xmip.nsg13_hv_nmos[delvto]=0
+  alter @n.xdut.xchannel2.xota.xmin.nsg13_hv_nmos[delvto]=0
 end
 tran 10n 250u
 let error = v(out) - v(source)

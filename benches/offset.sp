@@ -4,7 +4,5 @@ Lemfill unity-gain buffer offset after stabilization, no skew
 .include $ROOT/spice/phase_gen_cosim.spice
 
 .param main_skew=0
-.param integrator_skew=0
-.param replica_skew=0
 .include $ROOT/benches/buffer_run.spice
 .end

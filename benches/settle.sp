@@ -4,7 +4,5 @@ Lemfill unity-gain buffer settling from a 2 mV skew of the main pair
 .include $ROOT/spice/phase_gen_cosim.spice
 
 .param main_skew=2m
-.param integrator_skew=0
-.param replica_skew=0
 .include $ROOT/benches/buffer_run.spice
 .end
