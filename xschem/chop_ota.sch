@@ -437,27 +437,6 @@ C {devices/lab_pin.sym} 2020 1770 0 0 {name=l133 sig_type=std_logic lab=sink_n}
 C {devices/lab_pin.sym} 1980 1800 0 0 {name=l134 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 2020 1830 0 0 {name=l135 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 1800 0 0 {name=l136 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 0 2100 0 0 {name=RSP
-w=0.5e-6
-l=68e-6
-model=rhigh
-body=vss
-spiceprefix=X
-b=0
-m=1}
-C {devices/lab_pin.sym} 0 2070 0 0 {name=l137 sig_type=std_logic lab=out_p}
-C {devices/lab_pin.sym} 0 2130 0 0 {name=l138 sig_type=std_logic lab=cm}
-T {200 kOhm common-mode sense} 40 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 400 2100 0 0 {name=RSN
-w=0.5e-6
-l=68e-6
-model=rhigh
-body=vss
-spiceprefix=X
-b=0
-m=1}
-C {devices/lab_pin.sym} 400 2070 0 0 {name=l139 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 400 2130 0 0 {name=l140 sig_type=std_logic lab=cm}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 2100 0 0 {name=MC1
 w=1e-6
 l=1e-6
@@ -466,10 +445,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 820 2070 0 0 {name=l141 sig_type=std_logic lab=cmd}
-C {devices/lab_pin.sym} 780 2100 0 0 {name=l142 sig_type=std_logic lab=cm}
-C {devices/lab_pin.sym} 820 2130 0 0 {name=l143 sig_type=std_logic lab=ctail}
+C {devices/lab_pin.sym} 780 2100 0 0 {name=l142 sig_type=std_logic lab=out_p}
+C {devices/lab_pin.sym} 820 2130 0 0 {name=l143 sig_type=std_logic lab=ctail_p}
 C {devices/lab_pin.sym} 820 2100 0 0 {name=l144 sig_type=std_logic lab=vss}
-T {CMFB pair, 4 uA a side, low gm/Id keeps the loop near 15 MHz} 840 2140 0 0 0.2 0.2 {}
+T {senses out_p at its gate, 2 uA, low gm/Id keeps the loop near 15 MHz} 840 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2100 0 0 {name=MC2
 w=1e-6
 l=1e-6
@@ -479,20 +458,20 @@ model=sg13_hv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2070 0 0 {name=l145 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 1180 2100 0 0 {name=l146 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 1220 2130 0 0 {name=l147 sig_type=std_logic lab=ctail}
+C {devices/lab_pin.sym} 1220 2130 0 0 {name=l147 sig_type=std_logic lab=ctail_p}
 C {devices/lab_pin.sym} 1220 2100 0 0 {name=l148 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2100 0 0 {name=MNCT
-w=40e-6
+w=20e-6
 l=2e-6
-ng=80
+ng=40
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 2070 0 0 {name=l149 sig_type=std_logic lab=ctail}
+C {devices/lab_pin.sym} 1620 2070 0 0 {name=l149 sig_type=std_logic lab=ctail_p}
 C {devices/lab_pin.sym} 1580 2100 0 0 {name=l150 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1620 2130 0 0 {name=l151 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 2100 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {8 uA CMFB tail} 1640 2140 0 0 0.2 0.2 {}
+T {4 uA tail of the out_p pair} 1640 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2400 0 0 {name=MPD1
 w=10e-6
 l=1e-6
@@ -517,3 +496,39 @@ C {devices/lab_pin.sym} 380 2400 0 0 {name=l158 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 420 2370 0 0 {name=l159 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 420 2400 0 0 {name=l160 sig_type=std_logic lab=avdd}
 T {mirrors 1:1 into MPM1 and MPM2} 440 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 2700 0 0 {name=MC3
+w=1e-6
+l=1e-6
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 820 2670 0 0 {name=l161 sig_type=std_logic lab=cmd}
+C {devices/lab_pin.sym} 780 2700 0 0 {name=l162 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 820 2730 0 0 {name=l163 sig_type=std_logic lab=ctail_n}
+C {devices/lab_pin.sym} 820 2700 0 0 {name=l164 sig_type=std_logic lab=vss}
+T {senses out_n, a pair sense puts no DC load across the outputs} 840 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2700 0 0 {name=MC4
+w=1e-6
+l=1e-6
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2670 0 0 {name=l165 sig_type=std_logic lab=vcmfb}
+C {devices/lab_pin.sym} 1180 2700 0 0 {name=l166 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 1220 2730 0 0 {name=l167 sig_type=std_logic lab=ctail_n}
+C {devices/lab_pin.sym} 1220 2700 0 0 {name=l168 sig_type=std_logic lab=vss}
+T {reference side, as MC2} 1240 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2700 0 0 {name=MNCT2
+w=20e-6
+l=2e-6
+ng=40
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2670 0 0 {name=l169 sig_type=std_logic lab=ctail_n}
+C {devices/lab_pin.sym} 1580 2700 0 0 {name=l170 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 1620 2730 0 0 {name=l171 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 2700 0 0 {name=l172 sig_type=std_logic lab=vss}
+T {4 uA tail of the out_n pair} 1640 2740 0 0 0.2 0.2 {}

@@ -69,11 +69,13 @@ Vidle_p idle_p 0 1.6
 Vidle_n idle_n 0 1.6
 
 * CMFB LOOP PROBES
-* The loop is cut at its sense node by two current injections, one into the sense node and one
+* The loop is cut at the sensed outputs by two current injections, one common-mode pair into the outputs and one
 * into the CMFB output. With both responses the loop gain is the product of the two transfers.
-Isense 0 xfree.xota.cm dc 0 ac 0
+Isense_p 0 xfree.ota_p dc 0 ac 0
+Isense_n 0 xfree.ota_n dc 0 ac 0
 Igate 0 xfree.xota.vcmfb dc 0 ac 0
-Isense_idle 0 xidle.xota.cm dc 0 ac 0
+Isense_idle_p 0 xidle.ota_p dc 0 ac 0
+Isense_idle_n 0 xidle.ota_n dc 0 ac 0
 Igate_idle 0 xidle.xota.vcmfb dc 0 ac 0
 
 * NODE PROBES
@@ -198,14 +200,16 @@ alter @iout_p[acmag] = 0
 alter @iout_n[acmag] = 0
 
 * CMFB LOOP
-alter @isense[acmag] = 1
+alter @isense_p[acmag] = 0.5
+alter @isense_n[acmag] = 0.5
 ac dec 40 1k 10g
-let forward = v(xfree.xota.vcmfb)/v(xfree.xota.cm)
+let forward = v(xfree.xota.vcmfb)/((v(xfree.ota_p)+v(xfree.ota_n))/2)
 set forward_plot = $curplot
-alter @isense[acmag] = 0
+alter @isense_p[acmag] = 0
+alter @isense_n[acmag] = 0
 alter @igate[acmag] = 1
 ac dec 40 1k 10g
-let back = v(xfree.xota.cm)/v(xfree.xota.vcmfb)
+let back = (v(xfree.ota_p)+v(xfree.ota_n))/2/v(xfree.xota.vcmfb)
 let loop = -{$forward_plot}.forward*back
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
@@ -221,14 +225,16 @@ echo "cmfb_pm_deg = $&cmfb_pm_deg"
 
 * CMFB LOOP INTO THE REPLICA
 alter @igate[acmag] = 0
-alter @isense_idle[acmag] = 1
+alter @isense_idle_p[acmag] = 0.5
+alter @isense_idle_n[acmag] = 0.5
 ac dec 40 1k 10g
-let forward = v(xidle.xota.vcmfb)/v(xidle.xota.cm)
+let forward = v(xidle.xota.vcmfb)/((v(xidle.ota_p)+v(xidle.ota_n))/2)
 set forward_plot = $curplot
-alter @isense_idle[acmag] = 0
+alter @isense_idle_p[acmag] = 0
+alter @isense_idle_n[acmag] = 0
 alter @igate_idle[acmag] = 1
 ac dec 40 1k 10g
-let back = v(xidle.xota.cm)/v(xidle.xota.vcmfb)
+let back = (v(xidle.ota_p)+v(xidle.ota_n))/2/v(xidle.xota.vcmfb)
 let loop = -{$forward_plot}.forward*back
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
