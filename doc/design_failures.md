@@ -65,3 +65,7 @@ At reltol=1e-4 the handover bench read -22 ps from a 1.05 us window, since an er
 ## Macro transient stopped at a reset edge at ff_hot
 
 With 100 ps ramps out of the d_cosim's dac_bridges, the settle bench stopped at ff_hot with "timestep too small" on the output of the kit's buffer after the logic, 5 ns after rst_n fell. Holding the steps at 2 ns got it through, at 21 CPU minutes a corner. The bridges now ramp in 500 ps into the buffers, which square the edges again, and the bench runs with ngspice's own step control at all three corners.
+
+## main_amp and chop_ota noise at 10 kHz
+
+The noise bench of the joined buffer reads 49.3 nV/rtHz at 10 kHz at tt, against 25 nV/rtHz, with the chop_ota at its white level and without the 1 kOhm source. main_amp gives 44.0 nV/rtHz of it, and its flicker part alone is 41.9, mostly from its PMOS folding sources (MPF1, MPF2) and NMOS sinks (MNS1, MNS2) at about 20 nV/rtHz each, since at 10 kHz the offset loop no longer holds the main path down. The chop_ota's white floor is 36 nV/rtHz at 1 kHz, below f_x, and 18.9 at 10 kHz, against 21 and 9.5 in the plan, because its folding sources and sinks each add more white noise than an input device. No cell was changed: the main amplifier's folding sources and sinks need less gm for their current (longer devices or rppd degeneration) and more gate area, and the chop_ota's folding branch needs less gm.
