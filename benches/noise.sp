@@ -8,7 +8,9 @@ Lemfill input noise of the unity-gain buffer, phases frozen
 * lemfill.noise takes channel 1's chop_ota at its white level, the sum of each device's sources
 * other than flicker at 10 kHz, through the path that .noise finds there; every other device
 * counts whole. The channels take turns on the integrator, so their white noise adds up in power
-* to that of one channel held on. The default solver stays, because KLU breaks .noise.
+* to that of one channel held on. en_10k_nv is the amplifier's own noise and leaves out the
+* 4 nV/rtHz of the 1 kOhm source, which en_10k_with_source_nv includes. The default solver
+* stays, because KLU breaks .noise.
 
 * SUPPLIES
 Vavdd avdd 0 {vdd}
