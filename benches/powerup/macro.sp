@@ -1,5 +1,7 @@
 Lemfill power-up from a 1 us ramp of both supplies, clock running
-.options method=gear reltol=1e-4
+* rshunt gives every node 1 TOhm to ground. Without it, a macro whose bias had not started stopped with
+* "timestep too small" at inp as dvdd passed 0.6 V, since the unbiased OTAs leave nodes floating.
+.options method=gear reltol=1e-4 rshunt=1e12
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/lemfill.spice
 .include $ROOT/spice/phase_gen_cosim.spice
@@ -8,6 +10,12 @@ Lemfill power-up from a 1 us ramp of both supplies, clock running
 Vavdd avdd 0 PWL(0 0 1u {vdd})
 Vdvdd dvdd 0 PWL(0 0 1u {dvdd})
 Vvss vss 0 0
+
+* STEP PACING
+* Breakpoints every 2 ns up to 2 us hold the step short through the ramp and the reset, where the level
+* shifters switch at a low supply. Without them the intact macro stopped at ff_hot with "timestep too small".
+Vpace pace 0 PULSE(0 1 0 2n 2n 2n 8n 250)
+Rpace pace 0 1k
 
 * INPUT AND LOAD
 * The input comes up with the supply, so that it never forward-biases the input switches' wells.

@@ -65,3 +65,7 @@ At reltol=1e-4 the handover bench read -22 ps from a 1.05 us window, since an er
 ## Macro transient stopped at a reset edge at ff_hot
 
 With 100 ps ramps out of the d_cosim's dac_bridges, the settle bench stopped at ff_hot with "timestep too small" on the output of the kit's buffer after the logic, 5 ns after rst_n fell. Holding the steps at 2 ns got it through, at 21 CPU minutes a corner. The bridges now ramp in 500 ps into the buffers, which square the edges again, and the bench runs with ngspice's own step control at all three corners.
+
+## lemfill power-up through the supply ramp
+
+With the start-up branch cut, the first macro deck of the powerup bench stopped at 0.51 us with "timestep too small" at inp, as the level shifters switched at a low supply while the unbiased OTAs left their nodes floating. A run that crashes judges nothing, so the deck set rshunt=1e12 (1 TOhm from every node to ground), after which the intact macro stopped the same way at ff_hot, at 0.35 us. Breakpoints every 2 ns up to 2 us now hold the step short through the ramp and the reset, and both versions run to the end at every corner tried.
