@@ -31,8 +31,10 @@ The whole buffer is joined at transistor level in spice/lemfill.spice: the bias,
 | input_offset | ≤ 20 uV | not measured, offset bench not written | | | |
 | input_noise | ≤ 25 nV/rtHz | not measured, noise bench not written | | | |
 | imd_after_trim | ≤ -100 dBc | not measured, model not built | | | |
-| supply_current | ≤ 1.2 mA | not measured, powerup bench not written | | | |
-| bias_startup | ≤ 20 us | not measured, powerup bench not written | | | |
+| supply_current | ≤ 1.2 mA | 0.840 mA | tt | schematic | `signoff sim signoff/lemfill.toml powerup --corner tt` |
+| bias_startup | ≤ 20 us | 0.57 us | tt | schematic | same run |
+| bias_startup | ≤ 20 us | 0.52 us | ss_cold | schematic | `signoff sim signoff/lemfill.toml powerup --corner ss_cold` |
+| bias_startup | ≤ 20 us | 0.56 us | ff_hot | schematic | `signoff sim signoff/lemfill.toml powerup --corner ff_hot` |
 | cmfb_phase_margin | ≥ 45 deg | not measured, cmfb bench not written | | | |
 | spike_charge_agreement | ≤ 30 % | not measured, model and layout not built | | | |
 | logic_bench | 0 failures | not measured in signoff | | | |
@@ -44,6 +46,10 @@ The whole buffer is joined at transistor level in spice/lemfill.spice: the bias,
 The settling times at the other corners are 101.3 us at ss_cold and 91.3 us at ff_hot (same runs), and settle_us moves in steps of one chopping period, since it is the end of the last period mean outside 20 uV. The period-mean offset falls with a time constant of about 26 us at tt, which puts the crossover of the stabilization path near 6 kHz, and the integrator's output difference peaks at 0.12 V at tt. A settle run took 10.3 CPU minutes at tt, 15.5 at ss_cold and 10.7 at ff_hot. The whole of `.ci/run` in a fresh clone took 14.6 minutes on 8 cores and 34 CPU minutes, of which the three settle runs, which signoff runs side by side, are nearly all. signoff runs only the benches that a row reads, so the block benches are left to `signoff sim`.
 
 ![Period-mean offset of the settle bench at tt](doc/settle_tt.png)
+
+The powerup bench is a command, `python3 -m lemfill.powerup`, that runs the two decks in benches/powerup. The first ramps avdd and dvdd in 1 us with the clock running and runs the macro for 60 us. It reads each bias output as the drain current of its output device in the bias cell, which the kit's PSP model reports as ids, and averages the current of both supplies over the whole chopping periods between the first ch1 edge after 20 us and the last. The second deck holds two copies of the bias, each loaded by the ib diodes of the blocks it feeds. One sees a 1 ms ramp of avdd. The other starts at full supply with vbp held at avdd by a PMOS and vbn held at vss by an NMOS, which a bench source turns off in 5 ns at 2 us. That edge couples both nodes further towards zero current, and the two devices' leakage then holds them there, so only the start-up branch can start the loop. Each start is timed to the last moment at which an output lies outside 2 % of its final value, and t_start_us is the worst of the three. An output that ends below 1 uA counts as never started, and its start is then the whole run.
+
+At tt the three starts take 0.20 us (macro), 0 us (1 ms ramp, settled before avdd reached 90 %) and 0.57 us (forced zero). The macro's start takes 0.27 us at ss_cold and 0 us at ff_hot. The supply current, a tt row, is 0.620 mA at ss_cold and 1.152 mA at ff_hot in the same runs, and the seven bias outputs in the macro carry 9.70 uA at tt, 7.25 uA at ss_cold and 13.23 uA at ff_hot. A powerup run took 2.7 CPU minutes at tt and 3.4 at ss_cold. With the start-up branch cut (tests/faults/bias_startup_open.patch) the same bench at tt prints t_macro_us = 59.1, t_ramp_us = 140 and t_zero_us = 1038: the forced-zero start never happens, and bias_startup fails. It prints t_zero_us = 1038 at ss_cold and ff_hot as well.
 
 The phase generator passes its Icarus bench (`make test-rtl`: 2104 checks passed, 0 failed, no unknown output after reset), which releases reset in both clock phases and 1 ns either side of each edge and checks ch1, ch2, sel, short1 and short2 in every slot. Every row still unmet stands in signoff/pending with its reason. The two stretch rows gate nothing, and signoff refuses a pending row under which nothing fails, so `signoff run` prints them as not measured rather than listing them in signoff/pending.
 
