@@ -27,12 +27,15 @@ XDUT avdd dvdd vss inp out out clk rst_n trim3 trim2 trim1 trim0 lemfill
 * Each loop is cut at its sense node by two current injections, one into the sense node and one
 * into the CMFB gate. The loop gain is minus the product of the two transfers, with every other
 * loop closed. Channel 1 drives the integrator and channel 2 its replica in the frozen slot.
-* The integrator senses each output on its own node, so both take the same current. On the
+* Both the chopped OTA and the integrator sense each output with its own pair, so the two
+* sensed nodes take the same current. On the
 * integrator_ac block bench at tt this method gave 65.6 deg at 4.82 MHz, and opening the sense
 * resistors there gave 65.4 deg at 4.85 MHz.
-Isense_ota 0 xdut.xchannel1.xota.cm dc 0 ac 0
+Isense_ota_p 0 xdut.xchannel1.ota_p dc 0 ac 0
+Isense_ota_n 0 xdut.xchannel1.ota_n dc 0 ac 0
 Igate_ota 0 xdut.xchannel1.xota.vcmfb dc 0 ac 0
-Isense_replica 0 xdut.xchannel2.xota.cm dc 0 ac 0
+Isense_replica_p 0 xdut.xchannel2.ota_p dc 0 ac 0
+Isense_replica_n 0 xdut.xchannel2.ota_n dc 0 ac 0
 Igate_replica 0 xdut.xchannel2.xota.vcmfb dc 0 ac 0
 Isense_int_p 0 xdut.xintegrator.sense_p dc 0 ac 0
 Isense_int_n 0 xdut.xintegrator.sense_n dc 0 ac 0
@@ -55,14 +58,16 @@ echo "replica_cm_v = $&replica_cm_v"
 echo "int_cm_v = $&int_cm_v"
 
 * CHANNEL 1 INTO THE INTEGRATOR
-alter @isense_ota[acmag] = 1
+alter @isense_ota_p[acmag] = 0.5
+alter @isense_ota_n[acmag] = 0.5
 ac dec 40 1 1g
-let forward = v(xdut.xchannel1.xota.vcmfb)/v(xdut.xchannel1.xota.cm)
+let forward = v(xdut.xchannel1.xota.vcmfb)/((v(xdut.xchannel1.ota_p)+v(xdut.xchannel1.ota_n))/2)
 set forward_plot = $curplot
-alter @isense_ota[acmag] = 0
+alter @isense_ota_p[acmag] = 0
+alter @isense_ota_n[acmag] = 0
 alter @igate_ota[acmag] = 1
 ac dec 40 1 1g
-let loop = -{$forward_plot}.forward*v(xdut.xchannel1.xota.cm)/v(xdut.xchannel1.xota.vcmfb)
+let loop = -{$forward_plot}.forward*((v(xdut.xchannel1.ota_p)+v(xdut.xchannel1.ota_n))/2)/v(xdut.xchannel1.xota.vcmfb)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 meas ac ota_dc_db find loop_db at=1
@@ -76,14 +81,16 @@ let margins[0] = ota_pm_deg
 alter @igate_ota[acmag] = 0
 
 * CHANNEL 2 INTO ITS REPLICA
-alter @isense_replica[acmag] = 1
+alter @isense_replica_p[acmag] = 0.5
+alter @isense_replica_n[acmag] = 0.5
 ac dec 40 1 1g
-let forward = v(xdut.xchannel2.xota.vcmfb)/v(xdut.xchannel2.xota.cm)
+let forward = v(xdut.xchannel2.xota.vcmfb)/((v(xdut.xchannel2.ota_p)+v(xdut.xchannel2.ota_n))/2)
 set forward_plot = $curplot
-alter @isense_replica[acmag] = 0
+alter @isense_replica_p[acmag] = 0
+alter @isense_replica_n[acmag] = 0
 alter @igate_replica[acmag] = 1
 ac dec 40 1 1g
-let loop = -{$forward_plot}.forward*v(xdut.xchannel2.xota.cm)/v(xdut.xchannel2.xota.vcmfb)
+let loop = -{$forward_plot}.forward*((v(xdut.xchannel2.ota_p)+v(xdut.xchannel2.ota_n))/2)/v(xdut.xchannel2.xota.vcmfb)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 meas ac replica_dc_db find loop_db at=1

@@ -69,3 +69,7 @@ With 100 ps ramps out of the d_cosim's dac_bridges, the settle bench stopped at 
 ## main_amp and chop_ota noise at 10 kHz
 
 The noise bench of the joined buffer reads 49.3 nV/rtHz at 10 kHz at tt, against 25 nV/rtHz, with the chop_ota at its white level and without the 1 kOhm source. main_amp gives 44.0 nV/rtHz of it, and its flicker part alone is 41.9, mostly from its PMOS folding sources (MPF1, MPF2) and NMOS sinks (MNS1, MNS2) at about 20 nV/rtHz each, since at 10 kHz the offset loop no longer holds the main path down. The chop_ota's white floor is 36 nV/rtHz at 1 kHz, below f_x, and 18.9 at 10 kHz, against 21 and 9.5 in the plan, because its folding sources and sinks each add more white noise than an input device. No cell was changed: the main amplifier's folding sources and sinks need less gm for their current (longer devices or rppd degeneration) and more gate area, and the chop_ota's folding branch needs less gm.
+
+## lemfill power-up through the supply ramp
+
+With the start-up branch cut, the first macro deck of the powerup bench stopped at 0.51 us with "timestep too small" at inp, as the level shifters switched at a low supply while the unbiased OTAs left their nodes floating. A run that crashes judges nothing, so the deck set rshunt=1e12 (1 TOhm from every node to ground), after which the intact macro stopped the same way at ff_hot, at 0.35 us. Breakpoints every 2 ns up to 2 us now hold the step short through the ramp and the reset, and both versions run to the end at every corner tried.
