@@ -69,15 +69,17 @@ Xbare avdd vss bare_inp bare_inn bare_a bare_b ch_bare ch_bare_b chopper
 * CHARGE COUNTERS
 * Each zero-volt source's current is copied into 1 pF, so that the solver itself integrates the
 * charge. Integrating the saved current afterwards read the known capacitor a few percent off.
+* 1 GOhm across each counter keeps the inputs' leakage at ff_hot from lifting it to volts, where
+* the solver resolves it only to a fraction of a millivolt, and loses 1e-3 of a count in 1 us.
 Fcount 0 count Vsense 1
 Ccount count 0 1p
-Rcount count 0 1T
+Rcount count 0 1G
 Fcount_test 0 count_test Vsense_test 1
 Ccount_test count_test 0 1p
-Rcount_test count_test 0 1T
+Rcount_test count_test 0 1G
 Fcount_bare 0 count_bare Vsense_bare 1
 Ccount_bare count_bare 0 1p
-Rcount_bare count_bare 0 1T
+Rcount_bare count_bare 0 1G
 
 * START
 * The integrator has no DC feedback here, so the operating point holds its inputs and outputs.
