@@ -91,11 +91,11 @@ set num_threads=1
 save v(count) v(count_test) v(count_bare)
 
 * SIGN CONVENTION
-* Q is the charge that the inp source delivers into inp within 1 us of an edge. A capacitance C
-* between the two OTA-side nodes of the chopper draws Q = 2 C v_d at every edge, so
-* c_swap = Q(v_d)/(2 v_d) is positive for a load on the source. Q(v_d) is half the difference
-* between the readings at +10 mV and -10 mV, which removes the switches' own injection, and that
-* injection is q_edge.
+* Q is the charge that the inp source delivers into inp within 1 us of an edge, beyond what it
+* delivers without one. A capacitance C between the two OTA-side nodes of the chopper draws
+* Q = 2 C v_d at every edge, so c_swap = Q(v_d)/(2 v_d) is positive for a load on the source.
+* Q(v_d) is half the difference between the readings at +10 mV and -10 mV, which removes the
+* switches' own injection, and that injection is q_edge.
 set worst = 0
 set worst_edge = 0
 set failed = 0
@@ -110,26 +110,30 @@ foreach cm_value 1.37 1.8 2.23
   compose edge values 2u 3.5u 6u 7.5u
   let k = 0
   while k < 4
+    let early = edge[k] - 520n
     let from = edge[k] - 20n
     let to = edge[k] + 1u
-    let before = -1
-    let after = -1
-    let before_test = -1
-    let after_test = -1
-    let before_bare = -1
-    let after_bare = -1
-    meas tran before find v(count) at=$&from
-    meas tran after find v(count) at=$&to
-    meas tran before_test find v(count_test) at=$&from
-    meas tran after_test find v(count_test) at=$&to
-    meas tran before_bare find v(count_bare) at=$&from
-    meas tran after_bare find v(count_bare) at=$&to
-    let charge = 1p*(after - before)
-    let charge_test = 1p*(after_test - before_test)
-    let charge_bare = 1p*(after_bare - before_bare)
-    if before eq -1 or after eq -1 or before_test eq -1 or after_test eq -1 or before_bare eq -1 or after_bare eq -1
+    let read_ok = 1
+
+    * The 500 ns before each window, carried over the window, give the charge without the edge.
+    foreach counter count count_test count_bare
+      let {$counter}_early = -1
+      let {$counter}_from = -1
+      let {$counter}_to = -1
+      meas tran {$counter}_early find v({$counter}) at=$&early
+      meas tran {$counter}_from find v({$counter}) at=$&from
+      meas tran {$counter}_to find v({$counter}) at=$&to
+      if {$counter}_early eq -1 or {$counter}_from eq -1 or {$counter}_to eq -1
+        let read_ok = 0
+      end
+      let {$counter}_q = 1p*(({$counter}_to - {$counter}_from) - ({$counter}_from - {$counter}_early)*(to - from)/(from - early))
+    end
+    if read_ok eq 0
       let lost = lost + 1
     end
+    let charge = count_q
+    let charge_test = count_test_q
+    let charge_bare = count_bare_q
     let q[k] = charge
     let q_test[k] = charge_test
     let q_bare[k] = charge_bare
