@@ -123,10 +123,13 @@ foreach cm_value 1.37 1.8 2.23
       meas tran {$counter}_early find v({$counter}) at=$&early
       meas tran {$counter}_from find v({$counter}) at=$&from
       meas tran {$counter}_to find v({$counter}) at=$&to
-      if {$counter}_early eq -1 or {$counter}_from eq -1 or {$counter}_to eq -1
+      let level_early = {$counter}_early
+      let level_from = {$counter}_from
+      let level_to = {$counter}_to
+      if level_early eq -1 or level_from eq -1 or level_to eq -1
         let read_ok = 0
       end
-      let {$counter}_q = 1p*(({$counter}_to - {$counter}_from) - ({$counter}_from - {$counter}_early)*(to - from)/(from - early))
+      let {$counter}_q = 1p*((level_to - level_from) - (level_from - level_early)*(to - from)/(from - early))
     end
     if read_ok eq 0
       let lost = lost + 1
