@@ -89,10 +89,20 @@ Schematic figures from `signoff sim signoff/lemfill.toml BENCH --corner CORNER`,
 | channel_handover | step of the OTA output node at hand-back (mV) | -0.031 | -0.161 | 0.022 |
 | channel_handover | charge into int_p minus int_n per handover (fC) | -0.00072 | 0.0020 | -0.0023 |
 | channel_handover | that charge over the signal current (ps) | -3.8 | 10.2 | -11.8 |
+| input_charge | swapped capacitance c_swap at 1.37, 1.8 and 2.23 V input, worse edge (fF) | 5.07, 6.39, 6.13 | 5.01, 7.77, 5.34 | 5.22, 6.10, 7.23 |
+| input_charge | edge charge that does not follow v_d, worst (fC) | 0.0002 | 0.0005 | -0.0004 |
+| input_charge | 5 um by 5 um cap_cmim in place of chop_ota, read back against its value (fF) | 39.06 / 38.30 | 42.57 / 42.04 | 35.20 / 34.56 |
+| handover | sel against sel_b skew at the multiplexers, worst of four edges (ps) | 22 | 17 | 30 |
+| handover | handover charge over the signal current, to channel 2 and to channel 1 (ps) | -18.9, -10.4 | -21.1, -6.4 | -17.6, -10.7 |
+| handover | that charge (fC) | -0.071, -0.039 | -0.082, -0.025 | -0.068, -0.041 |
+| handover | charge lost through the short at hand-away over the signal current, worse channel (ps) | -0.59 | -1.84 | -0.09 |
+| handover | signal current (uA) | 3.75 | 3.86 | 3.86 |
 
 The bias outputs move by -25 % and +36 % over the corners, which the blocks that mirror them must tolerate. main_amp's gain alone falls to 82.6 dB at ff_hot, so the composite gain row rests on the stabilization path there. The main_amp bench leaves cor_p and cor_n open. In cor_ota_dc, a positive V(in_p) - V(in_n) of cor_ota draws more current from cor_p and lowers the buffer's output, and a current into the integrator's in_p (out of in_n) raises out_p - out_n. The integrator's output common mode comes from a two-diode reference, so it moves from 1.77 V at ss_cold to 1.47 V at ff_hot. f_x in cor_ota_dc uses the buffer's measured gm1, which follows the bias, so it hardly moves over the corners. The 100 uS of gm_ota in that figure is the nominal value, not a simulation.
 
 The chop_ota input device is w=2 um l=0.5 um, 1 um2 of gate. Its swapped node figure includes a few fF of the inputs seen through the closed switch, and the wiring on the OTA side, not drawn yet, comes on top of it. The handover bench runs two channels in turn into 4 pF a side with an rppd of 16 kOhm across the pair, standing in for the integrator's input at about 2/gm of its input pair. The replica matches that resistor at tt but not its corner shifts, so the node step and charge at ss_cold and ff_hot are partly the stand-in's. The handover figures have no limit yet.
+
+The input_charge bench toggles the input chopper of one channel, whose outputs drive the integrator, from a level shifter at +10 mV and -10 mV, and counts the charge that the inp source delivers within 1 us of each edge. c_swap is that charge's part that follows v_d over 2 v_d, so 2 c_swap v_d is what a chopping edge draws. The plan holds c_swap at or below 40 fF a channel, and the worst reading, 7.8 fF at ss_cold and 1.8 V, is a fifth of that. The swapped node's wiring is not drawn yet and comes on top. The handover bench runs both channels at 40 mV of DC input into the integrator, with cor_ota on its outputs, sel and the shorts from level shifters in the order of the timing table, and chopping frozen. Its step is the charge that the integrator receives within 210 ns of a handover beyond the signal current times ideal windows that meet at the sel crossing, signal part only, so that negative figures mean a shorter window. It counts the loss through the short as well, which a second run with the shorts held open measures alone. Each figure stays within the plan's 50 ps at every corner. One sel level shifter drives both channels, as in the macro.
 
 ## Set-up
 

@@ -65,3 +65,11 @@ At reltol=1e-4 the handover bench read -22 ps from a 1.05 us window, since an er
 ## Macro transient stopped at a reset edge at ff_hot
 
 With 100 ps ramps out of the d_cosim's dac_bridges, the settle bench stopped at ff_hot with "timestep too small" on the output of the kit's buffer after the logic, 5 ns after rst_n fell. Holding the steps at 2 ns got it through, at 21 CPU minutes a corner. The bridges now ramp in 500 ps into the buffers, which square the edges again, and the bench runs with ngspice's own step control at all three corners.
+
+## fill_channel input charge read from the saved current
+
+Integrating the saved inp current after the run read a known 38.3 fF cap_cmim, switched by the input chopper, as 36.6 fF at reltol=1e-4 and 38.9 fF at 1e-6, since the switching spikes dominate that integral. The input_charge bench now copies the current into a 1 pF counter that the solver integrates, and subtracts each counter's drift over the 500 ns before an edge. It reads the capacitor as 39.1 fF at tt, 42.6 fF against 42.0 fF at ss_cold and 35.2 fF against 34.6 fF at ff_hot.
+
+## fill_channel handover step tied to the current window
+
+The first handover bench took the signal current from microsecond-long averages away from the edge, and its step at tt moved from -14 ps to -9 ps when the 210 ns window was widened to 400 ns, because the integrator's ramp moves the current by about 2e-4 a microsecond. The current is now read in two 100 ns halves on either side of the window and carried into it along their slope, and the same widening moves the step by 0.8 ps (-18.9 ps against -19.7 ps). The second transient, with the shorts held open, stopped with "timestep too small" at a handover at a 2 ns maximum step, and both transients now run at 1 ns.
