@@ -22,9 +22,13 @@ Rtrim0 vss trim0 1k
 XDUT avdd dvdd vss inp out out clk rst_n trim3 trim2 trim1 trim0 lemfill
 
 * UNCORRECTED START
-* Both integrator outputs start at their common mode, so the loop settles from the whole offset.
+* The integrator's outputs and inputs are held at their common modes through the operating point,
+* so the loop settles from the whole offset. Held outputs alone let a chopped OTA's offset drive
+* the integrator's inputs to a rail in the operating point, and its outputs then jumped by up to
+* 2.6 V at the release.
 .param hold_cm=1.6
-.ic v(xdut.hold_p)={hold_cm} v(xdut.hold_n)={hold_cm}
+.param int_cm=1.6
+.ic v(xdut.hold_p)={hold_cm} v(xdut.hold_n)={hold_cm} v(xdut.int_p)={int_cm} v(xdut.int_n)={int_cm}
 
 * SKEWS
 * A skew left at zero is not applied, so that it keeps the device's own mismatch draw.

@@ -73,3 +73,11 @@ The noise bench of the joined buffer reads 49.3 nV/rtHz at 10 kHz at tt, against
 ## lemfill power-up through the supply ramp
 
 With the start-up branch cut, the first macro deck of the powerup bench stopped at 0.51 us with "timestep too small" at inp, as the level shifters switched at a low supply while the unbiased OTAs left their nodes floating. A run that crashes judges nothing, so the deck set rshunt=1e12 (1 TOhm from every node to ground), after which the intact macro stopped the same way at ff_hot, at 0.35 us. Breakpoints every 2 ns up to 2 us now hold the step short through the ramp and the reset, and both versions run to the end at every corner tried.
+
+## fill_channel input charge read from the saved current
+
+Integrating the saved inp current after the run read a known 38.3 fF cap_cmim, switched by the input chopper, as 36.6 fF at reltol=1e-4 and 38.9 fF at 1e-6, since the switching spikes dominate that integral. The input_charge bench now copies the current into a 1 pF counter that the solver integrates, and subtracts each counter's drift over the 500 ns before an edge. It reads the capacitor as 39.1 fF at tt, 42.6 fF against 42.0 fF at ss_cold and 35.2 fF against 34.6 fF at ff_hot.
+
+## fill_channel handover step tied to the current window
+
+The first handover bench took the signal current from microsecond-long averages away from the edge, and its step at tt moved from -14 ps to -9 ps when the 210 ns window was widened to 400 ns, because the integrator's ramp moves the current by about 2e-4 a microsecond. The current is now read in two 100 ns halves on either side of the window and carried into it along their slope, and the same widening moves the step by 0.8 ps (-18.9 ps against -19.7 ps). The second transient, with the shorts held open, stopped with "timestep too small" at a handover at a 2 ns maximum step, and both transients now run at 1 ns.
