@@ -81,3 +81,11 @@ Integrating the saved inp current after the run read a known 38.3 fF cap_cmim, s
 ## fill_channel handover step tied to the current window
 
 The first handover bench took the signal current from microsecond-long averages away from the edge, and its step at tt moved from -14 ps to -9 ps when the 210 ns window was widened to 400 ns, because the integrator's ramp moves the current by about 2e-4 a microsecond. The current is now read in two 100 ns halves on either side of the window and carried into it along their slope, and the same widening moves the step by 0.8 ps (-18.9 ps against -19.7 ps). The second transient, with the shorts held open, stopped with "timestep too small" at a handover at a 2 ns maximum step, and both transients now run at 1 ns.
+
+## chop_ota output resistance let the integrator's offset through
+
+The offset bench read 15 to 252 uV at tt over eight mismatch samples, against 20 uV, and every sample had settled. Skewing one integrator input device by 5 mV without mismatch moved the offset by 230 uV, while clearing the mismatch of both chopped OTAs' input pairs left it unchanged. The cause was the chop_ota's resistive common-mode sense, two 200 kOhm rhigh resistors from the outputs to the sense node, which loaded the outputs with 400 kOhm differentially. The integrator's input offset sits across the active OTA's outputs, chopped, so it drew a current that the output chopper turned into a DC error of about Vos_int/22 at the input. The chop_ota now senses each output with a pair of its own (MC1 to MC4) and puts no DC load across its outputs. The same 5 mV skew then moved the offset by -3.1 and +2.6 uV, and channel_gm's CMFB margin stayed at 69.6 deg (57.4 deg into the replica).
+
+## Buffer run started from a railed integrator input
+
+With the chop_ota's outputs no longer loaded, the operating point of the offset bench, which held only the integrator's outputs, let a chopped OTA's offset drive the integrator's inputs to a rail. At the release the integrator's outputs jumped by up to 2.6 V differential, and a sample was still drifting by 2.6 uV a period at 250 us. The buffer run now holds the integrator's inputs at their common mode as well, through the operating point only. The same two mismatch samples then peaked at 0.05 and 0.17 V and drifted by under 0.1 uV a period at the end.
