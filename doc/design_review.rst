@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work. Each finding below keeps its failing case, its severity, the fix in the plan and the test or run that is to cover it. The status column says what was run on the joined macro and its blocks, and what is still open.
+The plan was reviewed before design work, by reading only, and twice more after it changed. Each finding below keeps its failing case, its severity, the fix taken into the plan and the test or run that covers it. The status column says what was run on the joined macro or its blocks, and gives the command. Every run is a schematic simulation with ``signoff sim signoff/lemfill.toml BENCH``, on commit d02dbd1 unless the row names another, and each record run was made once outside CI.
 
 .. list-table::
    :header-rows: 1
+   :widths: 4 24 10 20 18 24
 
    * - #
      - Failing case
@@ -13,62 +14,128 @@ The plan was reviewed before design work. Each finding below keeps its failing c
      - Test or run
      - Status
    * - R1
-     - f_x = 5 kHz, low noise and a usable correction range cannot hold together with 8 pF and a telescopic correction OTA
+     - f_x = 5 kHz, low noise and a usable correction range cannot hold together with 8 pF of integration and a telescopic correction OTA
      - blocks settling, residual, offset
-     - 40 pF a side, split-tail cor_ota degenerated with rhigh to 4.5 uS, ±5 mV correction range
-     - settle with a 5 mV skew at ss_cold and ff_hot printing the peak integrator output; ac prints f_x
-     - open; the 5 mV run is not made yet. With the 2 mV skew the settle bench (schematic) settles at every corner and the integrator's output difference peaks at 0.12 V at tt and ss_cold and 0.09 V at ff_hot
+     - 40 pF a side, split-tail cor_ota degenerated to about 5 uS, ±5 mV correction range
+     - settle with a 5 mV skew at ss_cold and ff_hot, printing the peak integrator output against its swing; ac prints f_x
+     - R1_STATUS
    * - R2
      - gm1/(2π Cc) = 5 MHz at tt falls to about 4 MHz at ss_cold
      - blocks unity_gain_bandwidth
      - 5.7 MHz at tt, output gm at least 2 mS
      - ac at ss_cold and ff_hot
-     - open; main_amp's own bench (main_amp_ac, schematic) gives 5.30, 5.17 and 5.51 MHz at tt, ss_cold and ff_hot, but the macro's ac bench is not built
+     - covered by the ac bench at every corner: 5.17, 4.22 and 6.44 MHz at tt, ss_cold and ff_hot, with 80.4, 81.8 and 77.1 deg (``ac``)
    * - R3
      - 45 dB of stabilization gain over the main path leaves 21 uV from a 2 mV skew
      - blocks offset_residual
      - at least 70 dB above the main path at DC, f_x ≥ 5 kHz at ss_cold
      - ac prints the gain ratio; settle prints the residual at every corner
-     - open; settle prints a residual of 0.61, 0.48 and 0.54 uV at tt, ss_cold and ff_hot (schematic), and the ac bench with the gain ratio is not written yet
+     - partly met. The ac bench gives 72.7, 75.9 and 69.2 dB at tt, ss_cold and ff_hot, so ff_hot is 0.8 dB short of the plan's 70 dB. The residual that this leaves from a 2 mV skew is 2 mV / 2880 = 0.7 uV, under the 1 uV that the figure was chosen for, and the settle bench's residual at ff_hot is 0.54 uV (settle bench, commit 04bfa67)
    * - R4
      - sel and sel_b skew of one sign folds at 4 F_CH; a resistive shorting load drifts over corners
      - can block imd_after_trim at ss_cold
      - crossing point set by cross-coupled inverters, skew ≤ 50 ps; replica of the integrator input as shorting load
      - handover step of level_shifter and fill_mux at each corner
-     - open; the phases bench (schematic, ``signoff sim`` at each corner) gives a sel against sel_b skew of 12, 14 and 17 ps at tt, ss_cold and ff_hot, and channel_handover runs the replica with signal current at each corner, but the step bench with the level shifter in place is not written yet
+     - covered by the handover block bench (``handover --corner C``): sel against sel_b skew 22, 17 and 30 ps at tt, ss_cold and ff_hot, node step -18.9, -21.1 and -17.6 ps, all within 50 ps. These runs predate the chop_ota's pair-sensed common mode (commit 89e2f22)
    * - R5
      - sel toggling on falling edges comes out of reset inverted on half of all resets
      - blocks imd_after_trim
      - sel is ch1 XOR ch2 registered on falling edges
      - Icarus bench with rst_n released in both clock phases and 1 ns either side of each edge
-     - covered: ``make test-rtl`` passes (2104 checks, short phases included); with sel made a free toggle the bench's earlier version (1344 checks) reported 280 failures, and the present one reports 196 failures for short1 decoded on ch1 != ch2
+     - covered: ``make test-rtl`` passes 2104 checks. With sel made a free toggle an earlier version of the bench reported 280 failures
    * - R6
      - the chopped OTAs' offset leaves a triangle ripple far above 20 uV
      - blocks settling, residual, offset as worded
      - figures are means over whole chopping periods aligned to ch1 edges
      - settle on a mismatch sample comparing raw error, period mean and zeroed OTA offsets
-     - period-mean code written and tested (tests/test_periods.py); the run is open
+     - R6_STATUS
    * - R7
      - folding sources cannot reach 8 nV/rtHz under the class-AB headroom
      - costs margin
      - 11 nV/rtHz budget for the folding sources
      - noise at tt prints each block's share
-     - open
+     - R7_STATUS
    * - R8
      - each handover charges the integrator's own offset onto the OTA node
      - costs margin
      - term added to the offset budget, C_node ≤ 150 fF
-     - offset with the integrator pair's delvto at ±5 mV
-     - open
+     - offset with the integrator pair's delvto at ±5 mV: the residual moves by no more than 4 uV
+     - met. ``offset --corner tt --samples 0 --at integrator_skew=5m,-5m`` gives -2.86 and +2.87 uV against 0.003 uV without skew. The first run of this record moved the offset by 230 uV, which found the chop_ota's resistive common-mode sense (doc/design_failures.md)
    * - R9
      - a 1.2 V lower input limit does not fit the main pair
      - pin table
-     - lower limit 1.4 V
-     - ac at 1.4 V common mode at ss_cold
-     - open
+     - lower limit 1.4 V, then 1.3 V (R14)
+     - ac at a low common mode at ss_cold
+     - covered with R14
    * - R10
      - the CI estimate left out faults, the drawn channel and realistic step counts
      - costs the 30-minute aim
-     - bisection trim in CI, sweeps as make targets
-     - time of one settle run at ss_cold and of the whole of CI
-     - open; one settle run (schematic) took 10.3 CPU minutes at tt, 15.5 at ss_cold and 10.7 at ff_hot
+     - trim search sweeps as make targets, runs shortened before anything else
+     - CPU time of every bench and the wall time of the whole of CI
+     - R10_STATUS
+   * - R11
+     - a trim search on the 395 kHz tone alone walks to code 0 and unmatches the channels
+     - defeats the production trim
+     - read all 16 codes, treat codes within 1 dB of the best as tied, break the tie on the 195 kHz fold
+     - model test from a known gm mismatch of channel 2
+     - not built yet: the model and the trim routine come later, and the case stands in signoff/pending
+   * - R12
+     - the input choppers fold the 395 kHz tone through the 1 kOhm source, outside the budget and the model
+     - can block imd_after_trim alone
+     - C_swap ≤ 40 fF a channel, IMD budget -103 dBc with both terms, the model carries the source and the charge
+     - input charge of chopper plus chop_ota at 1.37, 1.8 and 2.23 V, every corner
+     - measured: the input_charge block bench gives a worst C_swap of 6.4, 7.8 and 7.2 fF at tt, ss_cold and ff_hot (a 38.3 fF cap_cmim in the same chopper reads 39.1 fF at tt), before any wiring is drawn. The model's part is not built yet and stands in signoff/pending
+   * - R13
+     - a small replica load makes the handover step far larger than 50 ps
+     - blocks imd_after_trim
+     - the replica is a full-size copy of the integrator's input pair at its current
+     - handover step with signal current flowing, every corner
+     - covered: with 3.8 uA of signal current the handover bench gives -18.9, -21.1 and -17.6 ps at tt, ss_cold and ff_hot
+   * - R14
+     - the 0.3 Vrms tone on 1.8 V swings below the planned input range
+     - can hide distortion behind a passing model row
+     - input range from 1.3 V; ac and the chop_ota's fit runs also at 1.37 V and 2.23 V at ss_cold
+     - ac of the macro and the chop_ota's block bench at 1.37 and 2.23 V at ss_cold
+     - covered for the transistors. ``ac --corner ss_cold --at input_cm=1.37,2.23`` gives 181.9 and 183.5 dB, 4.15 and 4.26 MHz, 82.0 and 81.7 deg. channel_gm runs the chop_ota at 1.3 V and 2.3 V at every corner, a little beyond both ends, and gives 95.9 and 103.8 uS at ss_cold against 100.7 at 1.8 V (commit 04bfa67). The model's fit runs come with the model
+   * - R15
+     - the short phases asked of the phase generator were missing
+     - misses a deliverable
+     - short1 and short2 in the timing table, a short switch in fill_mux, nine level shifters
+     - Icarus bench checks the shorts in every slot; settle runs with them
+     - covered: ``make test-rtl`` checks both shorts in every slot, and the settle, offset and handover benches run with them
+   * - R16
+     - a 1 us supply ramp can start the bias loop with the start-up branch dead
+     - can hide a start-up failure
+     - start-up figure is the worst of a 1 us ramp of the macro, a 1 ms ramp of the bias and a forced zero-current state
+     - powerup, and the start-up fault must fail it
+     - covered: ``powerup`` gives 0.57, 0.52 and 0.56 us at tt, ss_cold and ff_hot, each the forced-zero start. With the start-up branch cut (tests/faults/bias_startup_open.patch) the forced-zero start never happens, t_start_us reads 1038 us at all three corners, and the fault entry in signoff/lemfill.toml catches it
+   * - R17
+     - the plan's correction OTA was not telescopic
+     - misses the specification's topology
+     - NMOS cascodes on the degenerated pair, drains into cor_p and cor_n
+     - ac prints the main path's gain with cor_ota attached
+     - covered: the ac bench's main_gain_db, with cor_ota on the folding nodes, is 102.2, 107.3 and 79.6 dB at tt, ss_cold and ff_hot
+   * - R18
+     - a short across the demodulated outputs drains the integrator at every hand-away
+     - blocks imd_after_trim
+     - the short sits across the replica's inputs, beyond on_b
+     - handover step toggles the short and prints the charge lost per handover
+     - covered: the handover bench's loss through the short is -0.59, -1.84 and -0.09 ps at tt, ss_cold and ff_hot. No case with a known loss was run, so the bench is not shown to detect one
+   * - R19
+     - no register on one clock edge can make the short phase
+     - blocks imd_after_trim or fails the slot table
+     - short1 and short2 decoded from the registered ch1, ch2 and sel
+     - Icarus bench checks both shorts in every slot
+     - covered: ``make test-rtl`` passes, and reports 196 failures for short1 decoded on ch1 != ch2
+   * - R20
+     - with rhigh degeneration f_x falls to about 3.3 kHz at ss_cold
+     - costs settling margin
+     - rppd degeneration, f_x near 6 kHz at tt
+     - ac prints f_x at every corner; settle and offset at ss_cold
+     - covered: the ac bench gives f_x = 5.98, 5.76 and 6.70 kHz at tt, ss_cold and ff_hot
+   * - R21
+     - the replicas' own offset is missing from the handover-offset term
+     - costs margin
+     - offset budget 12.5 uV with the replicas counted
+     - the R8 run with one replica pair's delvto at ±5 mV
+     - met. ``offset --corner tt --samples 0 --at replica_skew=5m,-5m`` gives +0.31 and -0.31 uV against 0.003 uV without skew
