@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 20 300 0 0 {name=l28 sig_type=std_logic lab=avdd}
 T {10 uA} 40 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 300 0 0 {name=MNB3
 w=1e-6
-l=3e-6
+l=2.5e-6
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -107,7 +107,7 @@ C {devices/lab_pin.sym} 420 270 0 0 {name=l29 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l30 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {W/L 1/3 lifts vcn, so the long sinks keep their Vds} 440 340 0 0 0.2 0.2 {}
+T {W/L 1/2.5 lifts vcn, so the long sinks keep their Vds at ss_cold and MNC2 its own at ff_hot} 440 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=MNB4
 w=2e-6
 l=2e-6

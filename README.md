@@ -29,7 +29,7 @@ The whole buffer is joined at transistor level in spice/lemfill.spice: the bias,
 | unity_gain_bandwidth | ≥ 4 MHz | not measured, ac bench not written | | | |
 | phase_margin | ≥ 55 deg | not measured, ac bench not written | | | |
 | input_offset | ≤ 20 uV | not measured, offset bench not written | | | |
-| input_noise | ≤ 25 nV/rtHz | not measured, noise bench not written | | | |
+| input_noise | ≤ 25 nV/rtHz | 23.7 nV/rtHz at 10 kHz | tt | schematic | `signoff sim signoff/lemfill.toml noise --corner tt` |
 | imd_after_trim | ≤ -100 dBc | not measured, model not built | | | |
 | supply_current | ≤ 1.2 mA | 0.840 mA | tt | schematic | `signoff sim signoff/lemfill.toml powerup --corner tt` |
 | bias_startup | ≤ 20 us | 0.57 us | tt | schematic | same run |
@@ -44,6 +44,8 @@ The whole buffer is joined at transistor level in spice/lemfill.spice: the bias,
 | psrr_dc (stretch) | ≥ 100 dB | not measured | | | |
 
 The settling times at the other corners are 101.3 us at ss_cold and 91.3 us at ff_hot (same runs), and settle_us moves in steps of one chopping period, since it is the end of the last period mean outside 20 uV. The period-mean offset falls with a time constant of about 26 us at tt, which puts the crossover of the stabilization path near 6 kHz, and the integrator's output difference peaks at 0.12 V at tt. A settle run took 10.3 CPU minutes at tt, 15.5 at ss_cold and 10.7 at ff_hot. The whole of `.ci/run` in a fresh clone took 14.6 minutes on 8 cores and 34 CPU minutes, of which the three settle runs, which signoff runs side by side, are nearly all. signoff runs only the benches that a row reads, so the block benches are left to `signoff sim`.
+
+The noise bench reads 23.7 nV/rtHz at 10 kHz at tt, of which main_amp gives 18.0, chop_ota 13.7 at its white level, the input switches 5.8 and cor_ota 3.8, and it reads 21.4 at ss_cold and 25.7 at ff_hot, where the row does not apply. The settle figures above were run before main_amp, chop_ota and cor_ota were resized for noise, and have not been run since.
 
 ![Period-mean offset of the settle bench at tt](doc/settle_tt.png)
 
@@ -62,10 +64,10 @@ Schematic figures from `signoff sim signoff/lemfill.toml BENCH --corner CORNER`,
 | bias_start | each output current (uA) | 9.69 | 7.24 | 13.22 |
 | bias_start | start-up after avdd at 90 % (us) | 0.19 | 0.27 | 0 (settled before 90 %) |
 | bias_start | supply current, seven outputs (uA) | 78.7 | 59.0 | 107.0 |
-| main_amp_ac | open-loop gain (dB) | 98.4 | 103.9 | 82.6 |
-| main_amp_ac | unity-gain frequency into 20 pF (MHz) | 5.30 | 5.17 | 5.51 |
-| main_amp_ac | phase margin (deg) | 80.2 | 81.1 | 78.2 |
-| main_amp_ac | supply current with the 10 uA bench reference (uA) | 510.8 | 494.0 | 523.1 |
+| main_amp_ac | open-loop gain (dB) | 100.6 | 106.9 | 84.7 |
+| main_amp_ac | unity-gain frequency into 20 pF (MHz) | 5.19 | 5.09 | 5.35 |
+| main_amp_ac | phase margin (deg) | 70.1 | 72.1 | 66.6 |
+| main_amp_ac | supply current with the 10 uA bench reference (uA) | 505.3 | 488.5 | 517.6 |
 | level_shifter | skew of out against out_b at avdd/2, worse crossing (ps) | 13 | 15 | 18 |
 | level_shifter | delay from the input buffer to out, worse edge (ns) | 1.155 | 2.058 | 1.068 |
 | level_shifter | avdd plus dvdd current at 400 kHz toggling (uA) | 0.58 | 0.52 | 0.67 |
@@ -76,22 +78,22 @@ Schematic figures from `signoff sim signoff/lemfill.toml BENCH --corner CORNER`,
 | integrator_ac | output common mode (V) | 1.612 | 1.766 | 1.474 |
 | integrator_ac | CMFB phase margin (deg) | 65.4 | 68.7 | 61.3 |
 | integrator_ac | supply current (uA) | 61.1 | 45.4 | 83.5 |
-| cor_ota_dc | gm_cor at zero input (uS) | 5.36 | 4.92 | 5.91 |
-| cor_ota_dc | gm_cor at ±0.3 V over its centre value | 0.998 | 0.998 | 0.999 |
-| cor_ota_dc | each tail (uA) | 4.85 | 3.59 | 6.65 |
-| cor_ota_dc | current from avdd, its own and its tails' (uA) | 14.9 | 11.0 | 20.4 |
-| cor_ota_dc | buffer offset shift at +0.33 V and -0.33 V (mV) | -5.24, +5.24 | -5.35, +5.35 | -5.16, +5.16 |
-| cor_ota_dc | f_x with gm_ota = 100 uS and C_int = 40 pF (kHz) | 6.32 | 6.45 | 6.23 |
-| channel_gm | chop_ota gm, outputs held at 1.6 V (uS) | 97.9 | 100.7 | 101.7 |
-| channel_gm | gm at 1.3 V and 2.3 V input common mode (uS) | 94.1, 100.5 | 95.9, 103.8 | 98.2, 104.0 |
+| cor_ota_dc | gm_cor at zero input (uS) | 5.19 | 4.76 | 5.72 |
+| cor_ota_dc | gm_cor at ±0.3 V over its centre value | 0.998 | 0.998 | 0.998 |
+| cor_ota_dc | each tail (uA) | 4.84 | 3.61 | 6.60 |
+| cor_ota_dc | current from avdd, its own and its tails' (uA) | 14.6 | 10.9 | 19.9 |
+| cor_ota_dc | buffer offset shift at +0.33 V and -0.33 V (mV) | -5.08, +5.07 | -5.17, +5.17 | -5.00, +4.99 |
+| cor_ota_dc | f_x with gm_ota = 100 uS and C_int = 40 pF (kHz) | 6.12 | 6.24 | 6.02 |
+| channel_gm | chop_ota gm, outputs held at 1.6 V (uS) | 100.7 | 103.1 | 105.6 |
+| channel_gm | gm at 1.3 V and 2.3 V input common mode (uS) | 96.8, 103.3 | 98.3, 106.3 | 101.9, 107.9 |
 | channel_gm | tail trim step, codes 0 to 15 (% a code) | 0.495 | 0.495 | 0.495 |
-| channel_gm | free output common mode at 1.8 V input (V) | 1.595 | 1.549 | 1.657 |
-| channel_gm | free output common mode at 1.3 V and 2.3 V input (V) | 1.634, 1.565 | 1.587, 1.520 | 1.698, 1.625 |
-| channel_gm | CMFB phase margin into 0.1 pF a side, into the replica (deg) | 69.7, 58.9 | 68.1, 54.8 | 70.3, 62.0 |
-| channel_gm | swapped node capacitance, input chopper plus chop_ota (fF) | 14.0 | 12.1 | 15.1 |
-| channel_gm | output node capacitance, OTA to multiplexer (fF) | 20.4 | 20.4 | 20.3 |
+| channel_gm | free output common mode at 1.8 V input (V) | 1.600 | 1.534 | 1.680 |
+| channel_gm | free output common mode at 1.3 V and 2.3 V input (V) | 1.628, 1.578 | 1.561, 1.512 | 1.710, 1.657 |
+| channel_gm | CMFB phase margin into 0.1 pF a side, into the replica (deg) | 73.2, 61.3 | 74.4, 60.4 | 71.7, 61.2 |
+| channel_gm | swapped node capacitance, input chopper plus chop_ota (fF) | 14.1 | 12.1 | 15.1 |
+| channel_gm | output node capacitance, OTA to multiplexer (fF) | 19.3 | 19.1 | 19.4 |
 | channel_gm | input switch resistance at 1.3, 1.8 and 2.3 V (kOhm) | 2.5, 3.6, 7.8 | 2.6, 6.2, 8.1 | 2.5, 3.0, 4.3 |
-| channel_gm | channel supply current, of which the replica (uA) | 85.4, 21.5 | 61.4, 16.1 | 120.0, 29.3 |
+| channel_gm | channel supply current, of which the replica (uA) | 84.2, 21.5 | 60.1, 16.1 | 118.9, 29.3 |
 | channel_handover | step of the OTA output node at hand-back (mV) | -0.031 | -0.161 | 0.022 |
 | channel_handover | charge into int_p minus int_n per handover (fC) | -0.00072 | 0.0020 | -0.0023 |
 | channel_handover | that charge over the signal current (ps) | -3.8 | 10.2 | -11.8 |

@@ -73,3 +73,11 @@ The noise bench of the joined buffer reads 49.3 nV/rtHz at 10 kHz at tt, against
 ## lemfill power-up through the supply ramp
 
 With the start-up branch cut, the first macro deck of the powerup bench stopped at 0.51 us with "timestep too small" at inp, as the level shifters switched at a low supply while the unbiased OTAs left their nodes floating. A run that crashes judges nothing, so the deck set rshunt=1e12 (1 TOhm from every node to ground), after which the intact macro stopped the same way at ff_hot, at 0.35 us. Breakpoints every 2 ns up to 2 us now hold the step short through the ramp and the reset, and both versions run to the end at every corner tried.
+
+## main_amp, chop_ota and cor_ota noise at 10 kHz (input_noise)
+
+The first attempt kept W/L and took main_amp's folding sources to 144/8 and its sinks to 128/8, with their bias mirrors at the same L. The noise bench read 29.4 nV/rtHz at 10 kHz at tt (schematic), with main_amp down from 44.0 to 18.7, but the sinks' 2 x 1024 um2 of gate on fold_left put the mirror pole near the unity-gain frequency. main_amp_ac fell from 80.2 to 65.2 deg and from 5.30 to 4.90 MHz, and the macro's ac bench read 4.73 MHz at tt against 5.0. The other blocks alone still came to about 23 nV/rtHz, so main_amp could not meet the row by itself.
+
+The second attempt made the sinks 40/8, whose higher Vov lowers their gm at a fifth of that gate area, and raised vcn with MNB3 at 1/2.5 so that they keep their Vds. The folding sources went to 216/12. In chop_ota the PMOS reference group went to L = 8 um with vcp lowered, which halves the folding sources' gm, and the sinks now mirror a stacked reference (MNBS under MNB3) on the 2 uA of MPB3 at a Vdsat near 0.35 V, which cuts their gm from 163 to 40 uS. cor_ota's tails and their mirror went to L = 8 um. The noise bench reads 23.7 nV/rtHz at tt (schematic), which meets the row's 25 but not the 22 sought. Its shares are main_amp 18.0, chop_ota 13.7, switches 5.8, cor_ota 3.8 and integrator 1.4. The white noise of main_amp's input pair and folding sources (5.4 and 5.7 a device) and chop_ota's input pair are the floor that is left, and the sources have no headroom for a higher Vov under the class AB gate.
+
+Three steps on top of the second attempt were tried and undone, each at tt on the schematic. main_amp's input pair at 180/12 gave 22.8 nV/rtHz, but main_amp_ac fell to 61.4 deg from the added drain capacitance on the folding nodes. Its sinks at 60/12 gave 22.9 nV/rtHz with 4.78 MHz and 62.9 deg in main_amp_ac. chop_ota's CMFB sources and their diodes at L = 3 um took channel_gm's CMFB margins to 40.0 and 31.9 deg.
