@@ -53,7 +53,7 @@ The plan was reviewed before design work. Each finding below keeps its failing c
      - costs margin
      - 11 nV/rtHz budget for the folding sources
      - noise at tt prints each block's share
-     - open: the folding sources give 6.6 nV/rtHz each at tt, and the noise bench reads 23.7 nV/rtHz in all
+     - open: the folding sources give 6.6 nV/rtHz each at tt, and the noise bench reads 23.0 nV/rtHz in all
    * - R8
      - each handover charges the integrator's own offset onto the OTA node
      - costs margin

@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {5 uA} 440 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MPB1
 w=12.5e-6
-l=8e-6
+l=16e-6
 ng=5
 m=1
 model=sg13_hv_pmos
@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 820 30 0 0 {name=l9 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l11 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=avdd}
-T {PMOS reference, 1 uA a finger, L 8 um for a low gm in the folding sources} 840 40 0 0 0.2 0.2 {}
+T {PMOS reference, 1 uA a finger, L 16 um for a low gm in the folding sources} 840 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MNB2
 w=10e-6
 l=2e-6
@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {2 uA} 1240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=MPB2
 w=1e-6
-l=6e-6
+l=10e-6
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -78,10 +78,10 @@ C {devices/lab_pin.sym} 1620 30 0 0 {name=l17 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l19 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=avdd}
-T {W/L 1/6 lowers vcp, headroom for the long folding sources} 1640 40 0 0 0.2 0.2 {}
+T {W/L 1/10 lowers vcp, headroom for the long folding sources} 1640 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MPB3
 w=5e-6
-l=8e-6
+l=16e-6
 ng=2
 m=1
 model=sg13_hv_pmos
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 1620 300 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {its Vgs rises at ss_cold and falls at ff_hot, against avdd} 1640 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 300 0 0 {name=MPR
 w=10e-6
-l=8e-6
+l=16e-6
 ng=4
 m=1
 model=sg13_hv_pmos
@@ -324,7 +324,7 @@ C {devices/lab_pin.sym} 420 1530 0 0 {name=l95 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 420 1500 0 0 {name=l96 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 1500 0 0 {name=MPF1
 w=34e-6
-l=8e-6
+l=16e-6
 ng=13
 m=1
 model=sg13_hv_pmos
@@ -333,10 +333,10 @@ C {devices/lab_pin.sym} 820 1530 0 0 {name=l97 sig_type=std_logic lab=fold_p}
 C {devices/lab_pin.sym} 780 1500 0 0 {name=l98 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 820 1470 0 0 {name=l99 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 820 1500 0 0 {name=l100 sig_type=std_logic lab=avdd}
-T {15 uA fixed part of the folding source, L 8 um gives 58 uS against the pair's 100} 840 1540 0 0 0.2 0.2 {}
+T {15 uA fixed part of the folding source, L 16 um gives 41 uS against the pair's 100} 840 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1500 0 0 {name=MPF2
 w=34e-6
-l=8e-6
+l=16e-6
 ng=13
 m=1
 model=sg13_hv_pmos
@@ -416,7 +416,7 @@ C {devices/lab_pin.sym} 1220 1830 0 0 {name=l127 sig_type=std_logic lab=sink_n}
 C {devices/lab_pin.sym} 1220 1800 0 0 {name=l128 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1800 0 0 {name=MNS1
 w=4e-6
-l=4e-6
+l=8e-6
 ng=4
 m=1
 model=sg13_hv_nmos
@@ -425,10 +425,10 @@ C {devices/lab_pin.sym} 1620 1770 0 0 {name=l129 sig_type=std_logic lab=sink_p}
 C {devices/lab_pin.sym} 1580 1800 0 0 {name=l130 sig_type=std_logic lab=vsink}
 C {devices/lab_pin.sym} 1620 1830 0 0 {name=l131 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 1800 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {9 uA, four units of MNBS, 40 uS against the pair's 100} 1640 1840 0 0 0.2 0.2 {}
+T {9 uA, four units of MNBS, 29 uS against the pair's 100} 1640 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1800 0 0 {name=MNS2
 w=4e-6
-l=4e-6
+l=8e-6
 ng=4
 m=1
 model=sg13_hv_nmos
@@ -534,7 +534,7 @@ C {devices/lab_pin.sym} 1620 2700 0 0 {name=l172 sig_type=std_logic lab=vss}
 T {4 uA tail of the out_n pair} 1640 2740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 2400 0 0 {name=MNBS
 w=1e-6
-l=4e-6
+l=8e-6
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -543,4 +543,4 @@ C {devices/lab_pin.sym} 820 2370 0 0 {name=l173 sig_type=std_logic lab=vsink}
 C {devices/lab_pin.sym} 780 2400 0 0 {name=l174 sig_type=std_logic lab=vsink}
 C {devices/lab_pin.sym} 820 2430 0 0 {name=l175 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 2400 0 0 {name=l176 sig_type=std_logic lab=vss}
-T {sink reference, takes the 2 uA of MPB3 at a Vdsat near 0.35 V} 840 2440 0 0 0.2 0.2 {}
+T {sink reference, takes the 2 uA of MPB3 at a Vdsat near 0.48 V} 840 2440 0 0 0.2 0.2 {}

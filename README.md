@@ -29,7 +29,7 @@ The whole buffer is joined at transistor level in spice/lemfill.spice: the bias,
 | unity_gain_bandwidth | ≥ 4 MHz | not measured, ac bench not written | | | |
 | phase_margin | ≥ 55 deg | not measured, ac bench not written | | | |
 | input_offset | ≤ 20 uV | not measured, offset bench not written | | | |
-| input_noise | ≤ 25 nV/rtHz | 23.7 nV/rtHz at 10 kHz | tt | schematic | `signoff sim signoff/lemfill.toml noise --corner tt` |
+| input_noise | ≤ 25 nV/rtHz | 23.0 nV/rtHz at 10 kHz | tt | schematic | `signoff sim signoff/lemfill.toml noise --corner tt` |
 | imd_after_trim | ≤ -100 dBc | not measured, model not built | | | |
 | supply_current | ≤ 1.2 mA | 0.840 mA | tt | schematic | `signoff sim signoff/lemfill.toml powerup --corner tt` |
 | bias_startup | ≤ 20 us | 0.57 us | tt | schematic | same run |
@@ -45,7 +45,7 @@ The whole buffer is joined at transistor level in spice/lemfill.spice: the bias,
 
 The settling times at the other corners are 101.3 us at ss_cold and 91.3 us at ff_hot (same runs), and settle_us moves in steps of one chopping period, since it is the end of the last period mean outside 20 uV. The period-mean offset falls with a time constant of about 26 us at tt, which puts the crossover of the stabilization path near 6 kHz, and the integrator's output difference peaks at 0.12 V at tt. A settle run took 10.3 CPU minutes at tt, 15.5 at ss_cold and 10.7 at ff_hot. The whole of `.ci/run` in a fresh clone took 14.6 minutes on 8 cores and 34 CPU minutes, of which the three settle runs, which signoff runs side by side, are nearly all. signoff runs only the benches that a row reads, so the block benches are left to `signoff sim`.
 
-The noise bench reads 23.7 nV/rtHz at 10 kHz at tt, of which main_amp gives 18.0, chop_ota 13.7 at its white level, the input switches 5.8 and cor_ota 3.8, and it reads 21.4 at ss_cold and 25.7 at ff_hot, where the row does not apply. The settle figures above were run before main_amp, chop_ota and cor_ota were resized for noise, and have not been run since.
+The noise bench reads 23.0 nV/rtHz at 10 kHz at tt, of which main_amp gives 18.0, chop_ota 12.8 at its white level, the input switches 5.8 and cor_ota 2.9, and it reads 20.9 at ss_cold and 24.9 at ff_hot, where the row does not apply. The settle figures above were run before main_amp, chop_ota and cor_ota were resized for noise, and have not been run since.
 
 ![Period-mean offset of the settle bench at tt](doc/settle_tt.png)
 
@@ -78,22 +78,22 @@ Schematic figures from `signoff sim signoff/lemfill.toml BENCH --corner CORNER`,
 | integrator_ac | output common mode (V) | 1.612 | 1.766 | 1.474 |
 | integrator_ac | CMFB phase margin (deg) | 65.4 | 68.7 | 61.3 |
 | integrator_ac | supply current (uA) | 61.1 | 45.4 | 83.5 |
-| cor_ota_dc | gm_cor at zero input (uS) | 5.19 | 4.76 | 5.72 |
-| cor_ota_dc | gm_cor at ±0.3 V over its centre value | 0.998 | 0.998 | 0.998 |
+| cor_ota_dc | gm_cor at zero input (uS) | 5.16 | 4.74 | 5.69 |
+| cor_ota_dc | gm_cor at ±0.3 V over its centre value | 0.998 | 0.998 | 0.999 |
 | cor_ota_dc | each tail (uA) | 4.84 | 3.61 | 6.60 |
-| cor_ota_dc | current from avdd, its own and its tails' (uA) | 14.6 | 10.9 | 19.9 |
-| cor_ota_dc | buffer offset shift at +0.33 V and -0.33 V (mV) | -5.08, +5.07 | -5.17, +5.17 | -5.00, +4.99 |
-| cor_ota_dc | f_x with gm_ota = 100 uS and C_int = 40 pF (kHz) | 6.12 | 6.24 | 6.02 |
-| channel_gm | chop_ota gm, outputs held at 1.6 V (uS) | 100.7 | 103.1 | 105.6 |
-| channel_gm | gm at 1.3 V and 2.3 V input common mode (uS) | 96.8, 103.3 | 98.3, 106.3 | 101.9, 107.9 |
+| cor_ota_dc | current from avdd, its own and its tails' (uA) | 14.5 | 10.9 | 19.8 |
+| cor_ota_dc | buffer offset shift at +0.33 V and -0.33 V (mV) | -5.05, +5.05 | -5.15, +5.15 | -4.98, +4.98 |
+| cor_ota_dc | f_x with gm_ota = 100 uS and C_int = 40 pF (kHz) | 6.09 | 6.21 | 6.00 |
+| channel_gm | chop_ota gm, outputs held at 1.6 V (uS) | 100.5 | 102.9 | 105.3 |
+| channel_gm | gm at 1.3 V and 2.3 V input common mode (uS) | 96.6, 102.9 | 98.1, 105.9 | 101.7, 107.5 |
 | channel_gm | tail trim step, codes 0 to 15 (% a code) | 0.495 | 0.495 | 0.495 |
-| channel_gm | free output common mode at 1.8 V input (V) | 1.600 | 1.534 | 1.680 |
-| channel_gm | free output common mode at 1.3 V and 2.3 V input (V) | 1.628, 1.578 | 1.561, 1.512 | 1.710, 1.657 |
-| channel_gm | CMFB phase margin into 0.1 pF a side, into the replica (deg) | 73.2, 61.3 | 74.4, 60.4 | 71.7, 61.2 |
-| channel_gm | swapped node capacitance, input chopper plus chop_ota (fF) | 14.1 | 12.1 | 15.1 |
-| channel_gm | output node capacitance, OTA to multiplexer (fF) | 19.3 | 19.1 | 19.4 |
+| channel_gm | free output common mode at 1.8 V input (V) | 1.596 | 1.530 | 1.674 |
+| channel_gm | free output common mode at 1.3 V and 2.3 V input (V) | 1.624, 1.574 | 1.558, 1.509 | 1.704, 1.651 |
+| channel_gm | CMFB phase margin into 0.1 pF a side, into the replica (deg) | 72.2, 59.4 | 73.5, 58.4 | 70.6, 59.4 |
+| channel_gm | swapped node capacitance, input chopper plus chop_ota (fF) | 14.1 | 12.2 | 15.2 |
+| channel_gm | output node capacitance, OTA to multiplexer (fF) | 19.4 | 19.2 | 19.7 |
 | channel_gm | input switch resistance at 1.3, 1.8 and 2.3 V (kOhm) | 2.5, 3.6, 7.8 | 2.6, 6.2, 8.1 | 2.5, 3.0, 4.3 |
-| channel_gm | channel supply current, of which the replica (uA) | 84.2, 21.5 | 60.1, 16.1 | 118.9, 29.3 |
+| channel_gm | channel supply current, of which the replica (uA) | 83.5, 21.5 | 59.5, 16.1 | 117.9, 29.3 |
 | channel_handover | step of the OTA output node at hand-back (mV) | -0.031 | -0.161 | 0.022 |
 | channel_handover | charge into int_p minus int_n per handover (fC) | -0.00072 | 0.0020 | -0.0023 |
 | channel_handover | that charge over the signal current (ps) | -3.8 | 10.2 | -11.8 |

@@ -81,3 +81,5 @@ The first attempt kept W/L and took main_amp's folding sources to 144/8 and its 
 The second attempt made the sinks 40/8, whose higher Vov lowers their gm at a fifth of that gate area, and raised vcn with MNB3 at 1/2.5 so that they keep their Vds. The folding sources went to 216/12. In chop_ota the PMOS reference group went to L = 8 um with vcp lowered, which halves the folding sources' gm, and the sinks now mirror a stacked reference (MNBS under MNB3) on the 2 uA of MPB3 at a Vdsat near 0.35 V, which cuts their gm from 163 to 40 uS. cor_ota's tails and their mirror went to L = 8 um. The noise bench reads 23.7 nV/rtHz at tt (schematic), which meets the row's 25 but not the 22 sought. Its shares are main_amp 18.0, chop_ota 13.7, switches 5.8, cor_ota 3.8 and integrator 1.4. The white noise of main_amp's input pair and folding sources (5.4 and 5.7 a device) and chop_ota's input pair are the floor that is left, and the sources have no headroom for a higher Vov under the class AB gate.
 
 Three steps on top of the second attempt were tried and undone, each at tt on the schematic. main_amp's input pair at 180/12 gave 22.8 nV/rtHz, but main_amp_ac fell to 61.4 deg from the added drain capacitance on the folding nodes. Its sinks at 60/12 gave 22.9 nV/rtHz with 4.78 MHz and 62.9 deg in main_amp_ac. chop_ota's CMFB sources and their diodes at L = 3 um took channel_gm's CMFB margins to 40.0 and 31.9 deg.
+
+The third attempt lengthened chop_ota's PMOS reference group to L = 16 um with vcp lowered again (MPB2 at 1/10), its sink reference and sinks to L = 8 um, and cor_ota's tails and their mirror to L = 16 um. The noise bench reads 23.0 nV/rtHz at tt (schematic), 20.9 at ss_cold and 24.9 at ff_hot, with main_amp 18.0, chop_ota 12.8, switches 5.8 and cor_ota 2.9 at tt. chop_ota's folding sources fall to 4.3 and its sinks to 3.3 nV/rtHz, so what is left is main_amp's input pair, sinks and sources (8.3, 7.1 and 6.6 a device), chop_ota's input pair and CMFB sources (6.0 and 4.1), and the input switches. Each of those costs main_amp's phase margin or the CMFB's, as above, so 22 was not reached.
