@@ -49,9 +49,9 @@ C {devices/lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {10 uA} 840 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MPB1
-w=24e-6
-l=12e-6
-ng=6
+w=4e-6
+l=2e-6
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 1220 30 0 0 {name=l13 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l15 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=avdd}
-T {folding source reference, at the L of MPF1} 1240 40 0 0 0.2 0.2 {}
+T {folding source reference} 1240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=MNB2
 w=2e-6
 l=2e-6
@@ -85,9 +85,9 @@ C {devices/lab_pin.sym} 2020 -30 0 0 {name=l23 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l24 sig_type=std_logic lab=avdd}
 T {low W/L sets the PMOS cascode gate} 2040 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MPB3
-w=24e-6
-l=12e-6
-ng=6
+w=4e-6
+l=2e-6
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 20 300 0 0 {name=l28 sig_type=std_logic lab=avdd}
 T {10 uA} 40 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 300 0 0 {name=MNB3
 w=1e-6
-l=2.5e-6
+l=2e-6
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -107,7 +107,7 @@ C {devices/lab_pin.sym} 420 270 0 0 {name=l29 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l30 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {W/L 1/2.5 lifts vcn, so the long sinks keep their Vds at ss_cold and MNC2 its own at ff_hot} 440 340 0 0 0.2 0.2 {}
+T {low W/L sets the NMOS cascode gate} 440 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=MNB4
 w=2e-6
 l=2e-6
@@ -145,9 +145,9 @@ C {devices/lab_pin.sym} 1620 270 0 0 {name=l43 sig_type=std_logic lab=abp}
 C {devices/lab_pin.sym} 1620 300 0 0 {name=l44 sig_type=std_logic lab=avdd}
 T {half of MPAB} 1640 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 300 0 0 {name=MPB6
-w=24e-6
-l=12e-6
-ng=6
+w=4e-6
+l=2e-6
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -204,9 +204,9 @@ C {devices/lab_pin.sym} 1180 600 0 0 {name=l62 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l63 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 600 0 0 {name=MPF1
-w=216e-6
-l=12e-6
-ng=54
+w=36e-6
+l=2e-6
+ng=9
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -214,11 +214,11 @@ C {devices/lab_pin.sym} 1620 630 0 0 {name=l65 sig_type=std_logic lab=cor_p}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l66 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1620 570 0 0 {name=l67 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 1620 600 0 0 {name=l68 sig_type=std_logic lab=avdd}
-T {90 uA, 50 uA pair and 40 uA folded, L 12 um at the old W/L for low flicker} 1640 640 0 0 0.2 0.2 {}
+T {90 uA: 50 uA pair, 40 uA folded} 1640 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 600 0 0 {name=MPF2
-w=216e-6
-l=12e-6
-ng=54
+w=36e-6
+l=2e-6
+ng=9
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -271,9 +271,9 @@ C {devices/lab_pin.sym} 1180 900 0 0 {name=l86 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 1220 930 0 0 {name=l87 sig_type=std_logic lab=sink_right}
 C {devices/lab_pin.sym} 1220 900 0 0 {name=l88 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 900 0 0 {name=MNS1
-w=40e-6
-l=8e-6
-ng=10
+w=32e-6
+l=2e-6
+ng=8
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -281,11 +281,11 @@ C {devices/lab_pin.sym} 1620 870 0 0 {name=l89 sig_type=std_logic lab=sink_left}
 C {devices/lab_pin.sym} 1580 900 0 0 {name=l90 sig_type=std_logic lab=fold_left}
 C {devices/lab_pin.sym} 1620 930 0 0 {name=l91 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 900 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {40 uA, L 8 um and W/L 5 for low gm and flicker, short of a slow mirror pole} 1640 940 0 0 0.2 0.2 {}
+T {40 uA, low Vdsat under the gate of MNO} 1640 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 900 0 0 {name=MNS2
-w=40e-6
-l=8e-6
-ng=10
+w=32e-6
+l=2e-6
+ng=8
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}

@@ -99,3 +99,7 @@ The second attempt made the sinks 40/8, whose higher Vov lowers their gm at a fi
 Three steps on top of the second attempt were tried and undone, each at tt on the schematic. main_amp's input pair at 180/12 gave 22.8 nV/rtHz, but main_amp_ac fell to 61.4 deg from the added drain capacitance on the folding nodes. Its sinks at 60/12 gave 22.9 nV/rtHz with 4.78 MHz and 62.9 deg in main_amp_ac. chop_ota's CMFB sources and their diodes at L = 3 um took channel_gm's CMFB margins to 40.0 and 31.9 deg.
 
 The third attempt lengthened chop_ota's PMOS reference group to L = 16 um with vcp lowered again (MPB2 at 1/10), its sink reference and sinks to L = 8 um, and cor_ota's tails and their mirror to L = 16 um. The noise bench reads 23.0 nV/rtHz at tt (schematic), 20.9 at ss_cold and 24.9 at ff_hot, with main_amp 18.0, chop_ota 12.8, switches 5.8 and cor_ota 2.9 at tt. chop_ota's folding sources fall to 4.3 and its sinks to 3.3 nV/rtHz, so what is left is main_amp's input pair, sinks and sources (8.3, 7.1 and 6.6 a device), chop_ota's input pair and CMFB sources (6.0 and 4.1), and the input switches. Each of those costs main_amp's phase margin or the CMFB's, as above, so 22 was not reached.
+
+## Noise resizing not kept, power-up too slow
+
+With the third attempt above in place (commit 0fe9eb8) the powerup bench no longer finished inside its 15 minutes at tt. Run alone, its macro deck took 7 CPU minutes for the first 5 us after the supply ramp, with 34,715 time points against 4,878 for the first 3 us at a steady supply, while the settle bench of the same circuits ran normally (121.3 us, 0.21 uV at tt). The cause was not found in the time there was, so the three cells went back to their earlier sizes, and the input_noise row stands in signoff/pending at 48.9 nV/rtHz, with 23.0 nV/rtHz as the best figure of the attempts.
