@@ -54,6 +54,13 @@ echo "gain_db = $&gain_db"
 echo "ugb_mhz = $&ugb_mhz"
 echo "pm_deg = $&pm_deg"
 
+* PAST THE CROSSOVER
+* The gain margin and any resonance of main_amp's local loops need 200 points a decade.
+ac dec 200 1meg 1g
+let loop_hf = -v(out)/v(inn)
+wrdata loop.txt loop_hf
+setplot $composite
+
 * MAIN PATH ALONE
 alter cshort_p = 1
 alter cshort_n = 1

@@ -24,7 +24,7 @@ let idd_ua = -i(vavdd)*1e6
 let vout = v(out)
 echo "idd_ua = $&idd_ua"
 echo "vout_dc = $&vout"
-ac dec 40 1 1g
+ac dec 200 1 1g
 let loop = -v(out)/v(inn)
 let magnitude = db(loop)
 let phase = 180/pi*cph(loop)
@@ -35,5 +35,6 @@ let ugb_mhz = ugb/1e6
 let pm_deg = 180 + phase_ugb
 echo "ugb_mhz = $&ugb_mhz"
 echo "pm_deg = $&pm_deg"
+wrdata loop.txt loop
 .endc
 .end
