@@ -13,9 +13,9 @@ C {devices/ipin.sym} -400 0 0 0 {name=p6 lab=ib}
 C {devices/iopin.sym} -400 40 0 0 {name=p7 lab=cor_p}
 C {devices/iopin.sym} -400 80 0 0 {name=p8 lab=cor_n}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNB0
-w=2e-6
+w=4e-6
 l=2e-6
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -23,11 +23,11 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {takes the 10 uA from bias} 40 40 0 0 0.2 0.2 {}
+T {takes the 10 uA from bias, two units of 2/2} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MNT
-w=20e-6
+w=48e-6
 l=2e-6
-ng=10
+ng=24
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -35,11 +35,11 @@ C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {100 uA tail} 440 40 0 0 0.2 0.2 {}
+T {120 uA tail, 12 units of MNB0 at 2.5 uA/um, so it keeps 0.14 V over Vdsat at 1.3 V input} 440 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MNB1
-w=2e-6
+w=4e-6
 l=2e-6
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -49,9 +49,9 @@ C {devices/lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {10 uA} 840 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MPB1
-w=4e-6
-l=2e-6
-ng=1
+w=16e-6
+l=8e-6
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -59,11 +59,11 @@ C {devices/lab_pin.sym} 1220 30 0 0 {name=l13 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l15 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=avdd}
-T {folding source reference} 1240 40 0 0 0.2 0.2 {}
+T {folding source reference, 4 um fingers at the L of MPF1} 1240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=MNB2
-w=2e-6
+w=4e-6
 l=2e-6
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -85,9 +85,9 @@ C {devices/lab_pin.sym} 2020 -30 0 0 {name=l23 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 2020 0 0 0 {name=l24 sig_type=std_logic lab=avdd}
 T {low W/L sets the PMOS cascode gate} 2040 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MPB3
-w=4e-6
-l=2e-6
-ng=1
+w=16e-6
+l=8e-6
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -95,10 +95,10 @@ C {devices/lab_pin.sym} 20 330 0 0 {name=l25 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l26 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l27 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l28 sig_type=std_logic lab=avdd}
-T {10 uA} 40 340 0 0 0.2 0.2 {}
+T {10 uA, a copy of MPB1} 40 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 300 0 0 {name=MNB3
 w=1e-6
-l=2e-6
+l=2.8e-6
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -107,11 +107,11 @@ C {devices/lab_pin.sym} 420 270 0 0 {name=l29 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l30 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {low W/L sets the NMOS cascode gate} 440 340 0 0 0.2 0.2 {}
+T {W/L 1/2.8 lifts vcn, so the sinks at W/L 5 and MNC2 each keep 0.07 V over Vdsat at every corner} 440 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=MNB4
-w=2e-6
+w=4e-6
 l=2e-6
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 820 300 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {10 uA} 840 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 300 0 0 {name=MPB4
 w=4.4e-6
-l=0.5e-6
+l=1e-6
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -145,9 +145,9 @@ C {devices/lab_pin.sym} 1620 270 0 0 {name=l43 sig_type=std_logic lab=abp}
 C {devices/lab_pin.sym} 1620 300 0 0 {name=l44 sig_type=std_logic lab=avdd}
 T {half of MPAB} 1640 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 300 0 0 {name=MPB6
-w=4e-6
-l=2e-6
-ng=1
+w=16e-6
+l=8e-6
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -155,7 +155,7 @@ C {devices/lab_pin.sym} 2020 330 0 0 {name=l45 sig_type=std_logic lab=vabn}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l46 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2020 270 0 0 {name=l47 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 2020 300 0 0 {name=l48 sig_type=std_logic lab=avdd}
-T {10 uA} 2040 340 0 0 0.2 0.2 {}
+T {10 uA, a copy of MPB1} 2040 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MNB5
 w=2e-6
 l=1e-6
@@ -170,7 +170,7 @@ C {devices/lab_pin.sym} 20 600 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {half of MNAB} 40 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=MNB6
 w=2.2e-6
-l=0.5e-6
+l=1e-6
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -181,9 +181,9 @@ C {devices/lab_pin.sym} 420 630 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {one unit of MNO} 440 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=MIP
-w=120e-6
-l=8e-6
-ng=12
+w=320e-6
+l=6e-6
+ng=32
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -191,11 +191,11 @@ C {devices/lab_pin.sym} 820 570 0 0 {name=l57 sig_type=std_logic lab=cor_n}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l58 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 820 630 0 0 {name=l59 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {800 um2 a side for noise, gm1 0.36 mS} 840 640 0 0 0.2 0.2 {}
+T {1920 um2 a side for flicker, moderate inversion for gm1 0.63 mS and white noise} 840 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=MIN
-w=120e-6
-l=8e-6
-ng=12
+w=320e-6
+l=6e-6
+ng=32
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -204,9 +204,9 @@ C {devices/lab_pin.sym} 1180 600 0 0 {name=l62 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l63 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 600 0 0 {name=MPF1
-w=36e-6
-l=2e-6
-ng=9
+w=160e-6
+l=8e-6
+ng=40
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -214,11 +214,11 @@ C {devices/lab_pin.sym} 1620 630 0 0 {name=l65 sig_type=std_logic lab=cor_p}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l66 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1620 570 0 0 {name=l67 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 1620 600 0 0 {name=l68 sig_type=std_logic lab=avdd}
-T {90 uA: 50 uA pair, 40 uA folded} 1640 640 0 0 0.2 0.2 {}
+T {100 uA: 60 uA pair, 40 uA folded. L 8 um for low flicker, W/L 20 for 0.4 V of Vdsat} 1640 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 600 0 0 {name=MPF2
-w=36e-6
-l=2e-6
-ng=9
+w=160e-6
+l=8e-6
+ng=40
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -227,9 +227,9 @@ C {devices/lab_pin.sym} 1980 600 0 0 {name=l70 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2020 570 0 0 {name=l71 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 2020 600 0 0 {name=l72 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MPC1
-w=20e-6
+w=60e-6
 l=1e-6
-ng=4
+ng=12
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -237,10 +237,11 @@ C {devices/lab_pin.sym} 20 930 0 0 {name=l73 sig_type=std_logic lab=fold_left}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l74 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l75 sig_type=std_logic lab=cor_p}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l76 sig_type=std_logic lab=avdd}
+T {wide for a low Vdsat, since MPF and MPC2 share only VSG of MPO} 40 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 900 0 0 {name=MPC2
-w=20e-6
+w=60e-6
 l=1e-6
-ng=4
+ng=12
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -249,9 +250,9 @@ C {devices/lab_pin.sym} 380 900 0 0 {name=l78 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 420 870 0 0 {name=l79 sig_type=std_logic lab=cor_n}
 C {devices/lab_pin.sym} 420 900 0 0 {name=l80 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 900 0 0 {name=MNC1
-w=16e-6
+w=32e-6
 l=1e-6
-ng=4
+ng=8
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -259,10 +260,11 @@ C {devices/lab_pin.sym} 820 870 0 0 {name=l81 sig_type=std_logic lab=fold_left}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l82 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 820 930 0 0 {name=l83 sig_type=std_logic lab=sink_left}
 C {devices/lab_pin.sym} 820 900 0 0 {name=l84 sig_type=std_logic lab=vss}
+T {wide for a low Vdsat, since MNS and MNC2 share only VGS of MNO} 840 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 900 0 0 {name=MNC2
-w=16e-6
+w=32e-6
 l=1e-6
-ng=4
+ng=8
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -271,9 +273,9 @@ C {devices/lab_pin.sym} 1180 900 0 0 {name=l86 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 1220 930 0 0 {name=l87 sig_type=std_logic lab=sink_right}
 C {devices/lab_pin.sym} 1220 900 0 0 {name=l88 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 900 0 0 {name=MNS1
-w=32e-6
-l=2e-6
-ng=8
+w=30e-6
+l=6e-6
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -281,11 +283,11 @@ C {devices/lab_pin.sym} 1620 870 0 0 {name=l89 sig_type=std_logic lab=sink_left}
 C {devices/lab_pin.sym} 1580 900 0 0 {name=l90 sig_type=std_logic lab=fold_left}
 C {devices/lab_pin.sym} 1620 930 0 0 {name=l91 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 900 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {40 uA, low Vdsat under the gate of MNO} 1640 940 0 0 0.2 0.2 {}
+T {40 uA at W/L 5 for low gm, L 6 um for flicker, short of a slow mirror pole on fold_left} 1640 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 900 0 0 {name=MNS2
-w=32e-6
-l=2e-6
-ng=8
+w=30e-6
+l=6e-6
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -318,7 +320,7 @@ C {devices/lab_pin.sym} 420 1230 0 0 {name=l103 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 420 1200 0 0 {name=l104 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 1200 0 0 {name=MPO
 w=104e-6
-l=0.5e-6
+l=1e-6
 ng=26
 m=1
 model=sg13_hv_pmos
@@ -327,10 +329,10 @@ C {devices/lab_pin.sym} 820 1230 0 0 {name=l105 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l106 sig_type=std_logic lab=gate_p}
 C {devices/lab_pin.sym} 820 1170 0 0 {name=l107 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l108 sig_type=std_logic lab=avdd}
-T {26 units of MPB4, 260 uA quiescent} 840 1240 0 0 0.2 0.2 {}
+T {26 units of MPB4, 240 uA quiescent. L 1 um raises VSG to 1.0 V, the headroom of MPF and MPC2 at ff_hot} 840 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1200 0 0 {name=MNO
 w=52e-6
-l=0.5e-6
+l=1e-6
 ng=26
 m=1
 model=sg13_hv_nmos
@@ -339,22 +341,42 @@ C {devices/lab_pin.sym} 1220 1170 0 0 {name=l109 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l110 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l111 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {26 units of MNB6} 1240 1240 0 0 0.2 0.2 {}
+T {26 units of MNB6. L 1 um raises VGS to 0.9 V for the sinks and MNC2} 1240 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 1200 0 0 {name=CCP
 model=cap_cmim
-w=58e-6
-l=58e-6
+w=73e-6
+l=73e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 1170 0 0 {name=l113 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1600 1230 0 0 {name=l114 sig_type=std_logic lab=cor_n}
-T {Ahuja Miller into the folding node} 1640 1240 0 0 0.2 0.2 {}
+T {Ahuja Miller into the folding node, 8 pF with CCN for 6 MHz at gm1 0.63 mS} 1640 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 1200 0 0 {name=CCN
 model=cap_cmim
-w=58e-6
-l=58e-6
+w=73e-6
+l=73e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 1170 0 0 {name=l115 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2000 1230 0 0 {name=l116 sig_type=std_logic lab=sink_right}
-T {Ahuja Miller into the NMOS cascode source} 2040 1240 0 0 0.2 0.2 {}
+T {Ahuja Miller into the NMOS cascode source, 8 pF} 2040 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1500 0 0 {name=RDN
+w=1e-6
+l=7.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 0 1470 0 0 {name=l117 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 0 1530 0 0 {name=l118 sig_type=std_logic lab=damp_n}
+T {2 kOhm damps the Miller capacitors' local loop around the output stage near 45 MHz} 40 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1500 0 0 {name=CDN
+model=cap_cmim
+w=36e-6
+l=36e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 400 1470 0 0 {name=l119 sig_type=std_logic lab=damp_n}
+C {devices/lab_pin.sym} 400 1530 0 0 {name=l120 sig_type=std_logic lab=vss}
+T {2 pF, so RDN loads gate_n only above 40 MHz} 440 1540 0 0 0.2 0.2 {}

@@ -7,7 +7,8 @@ Vvss vss 0 0
 Iib avdd ib 10u
 
 * INPUTS
-Vcm cm 0 1.8
+.param input_cm=1.8
+Vcm cm 0 {input_cm}
 Rinp cm inp 1k
 Vac drive 0 0 AC 1
 Cac drive inn 1
