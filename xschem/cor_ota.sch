@@ -13,7 +13,7 @@ C {devices/opin.sym} -400 0 0 0 {name=p6 lab=out_n}
 C {devices/ipin.sym} -400 40 0 0 {name=p7 lab=ib}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNB0
 w=16e-6
-l=2e-6
+l=16e-6
 ng=4
 m=1
 model=sg13_hv_nmos
@@ -22,10 +22,10 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {takes the 10 uA from bias, gm/Id 10} 40 40 0 0 0.2 0.2 {}
+T {takes the 10 uA from bias, L 16 um as the tails} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MNTP
 w=8e-6
-l=2e-6
+l=16e-6
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -34,10 +34,10 @@ C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=src_p}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {split tail, half of MNB0, 2.5 uA even at ss_cold} 440 40 0 0 0.2 0.2 {}
+T {split tail, half of MNB0, 2.5 uA even at ss_cold, L 16 um for low flicker} 440 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MNTN
 w=8e-6
-l=2e-6
+l=16e-6
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=src_n}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {split tail, half of MNB0, 2.5 uA even at ss_cold} 840 40 0 0 0.2 0.2 {}
+T {split tail, half of MNB0, 2.5 uA even at ss_cold, L 16 um for low flicker} 840 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MIP
 w=10e-6
 l=1e-6
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 1620 300 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {cascode into cor_n of main_amp} 1640 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 300 0 0 {name=MNB1
 w=4e-6
-l=2e-6
+l=16e-6
 ng=1
 m=1
 model=sg13_hv_nmos
