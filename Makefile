@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(wildcard rtl/*.sv)
 RTL_TESTS := $(wildcard tests/*_tb.sv)
 
-.PHONY: all setup netlists rtl test test-python test-rtl signoff pending check sim clean
+.PHONY: all setup netlists rtl test test-python test-rtl signoff pending check sim crossings clean
 
 all: netlists rtl
 
@@ -61,6 +61,14 @@ check: setup all test signoff pending
 sim: setup all
 	signoff sim signoff/lemfill.toml settle --corner tt
 	$(PYTHON) -m lemfill.settle build/signoff/lemfill.sim.settle/spec/settle/tt/buffer.txt --plot doc/settle_tt.png
+
+# CROSSINGS
+# Each block's shortest bench and the macro's ac at the corners that sign-off skips; a record, not CI.
+CROSSING_CORNERS := ff_hot_3v0,ss_cold_3v6,ss_cold_res_bcs,ff_hot_res_wcs
+CROSSING_BENCHES := bias_start main_amp_ac integrator_ac cor_ota_dc level_shifter phases channel_gm ac
+
+crossings: all
+	signoff sim benches/records/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/signoff/crossings
 
 clean:
 	rm -rf build
