@@ -37,9 +37,9 @@ C {devices/lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {120 uA tail, 12 units of MNB0 at 2.5 uA/um, so it keeps 0.14 V over Vdsat at 1.3 V input} 440 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MNB1
-w=4e-6
+w=8e-6
 l=2e-6
-ng=2
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -47,11 +47,11 @@ C {devices/lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {10 uA} 840 40 0 0 0.2 0.2 {}
+T {20 uA, so vbp settles within 1 us of the supply ramp despite the folding sources' gate area} 840 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MPB1
-w=16e-6
+w=32e-6
 l=8e-6
-ng=4
+ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 20 330 0 0 {name=l25 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l26 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l27 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l28 sig_type=std_logic lab=avdd}
-T {10 uA, a copy of MPB1} 40 340 0 0 0.2 0.2 {}
+T {10 uA, half of MPB1} 40 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 300 0 0 {name=MNB3
 w=1e-6
 l=2.8e-6
@@ -155,7 +155,7 @@ C {devices/lab_pin.sym} 2020 330 0 0 {name=l45 sig_type=std_logic lab=vabn}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l46 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 2020 270 0 0 {name=l47 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 2020 300 0 0 {name=l48 sig_type=std_logic lab=avdd}
-T {10 uA, a copy of MPB1} 2040 340 0 0 0.2 0.2 {}
+T {10 uA, half of MPB1} 2040 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MNB5
 w=2e-6
 l=1e-6
@@ -373,10 +373,10 @@ C {devices/lab_pin.sym} 0 1530 0 0 {name=l118 sig_type=std_logic lab=damp_n}
 T {2 kOhm damps the Miller capacitors' local loop around the output stage near 45 MHz} 40 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 1500 0 0 {name=CDN
 model=cap_cmim
-w=36e-6
-l=36e-6
+w=44e-6
+l=44e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1470 0 0 {name=l119 sig_type=std_logic lab=damp_n}
 C {devices/lab_pin.sym} 400 1530 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {2 pF, so RDN loads gate_n only above 40 MHz} 440 1540 0 0 0.2 0.2 {}
+T {2.9 pF, so RDN loads gate_n only above 30 MHz} 440 1540 0 0 0.2 0.2 {}
