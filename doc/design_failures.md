@@ -108,19 +108,36 @@ With the third attempt above in place (commit 0fe9eb8) the powerup bench no long
 
 main_amp_ac at tt fell to about -15 dB near 30 MHz and rose again to -5.1 dB at 85 MHz, with 13.2 dB of gain margin at 63 MHz. With the folding sources and sinks of 0fe9eb8 the same bench read 1.1 dB of gain margin, and the buffer oscillated at 63.5 MHz in the powerup bench. The resonance is the local loop that the Miller capacitors close around the output stage, from out through CCP and CCN, the cascode sources cor_n and sink_right, MPC2 and MNC2, the gate nodes gate_p and gate_n, and MPO and MNO back to out. Above gmc/(2π Cc), about 10 MHz, the capacitors are shorts and each cascode passes gmc v(out), so the loop becomes gmc gm_o/(s² C_gate C_L), a double integrator whose only damping is the cascodes' conductance against the 20 pF load. Broken at the output devices' drains, that loop crossed 0 dB at 84 MHz with 7 deg of phase margin. Both gate nodes swing together there, and the class-AB pair MPAB and MNAB, which conducts only their difference, adds little.
 
-The cascode nodes do not set it. A wider MNC2 or MPC2, or 1 pF on sink_right or cor_n, moved that margin by a degree. An rppd in series with CCN lowers gmc and made the peak worse (-3.6 dB with 164 Ohm, +0.1 dB and a second crossing with 552 Ohm), and so did moving capacitance from CCN to CCP. On the old sizes, 0.5 pF from gate_p to avdd damped it (gm_db 16.6 dB, peak -21 dB with the noise sizes of 0fe9eb8 at tt). With the new sizes below, whose output devices are longer and whose sink mirror is faster, the NMOS half sets the local loop. A snubber from gate_n to vss (RDN, 2 kOhm of rppd, in series with CDN, 2 pF of cap_cmim) is resistive above 40 MHz and lifts the local loop's phase margin from 12 to 34 deg at tt. A cap_cmim on gate_p alone reached 23 deg before it slowed the output stage, and one from gate_p to avdd through 2 kOhm reached 57 deg but cut main_amp_ac to 65 deg and 9.7 dB of gain margin. main_amp_ac now reads a peak of -15.4 dB at 46 MHz and 15.4 dB of gain margin at tt (schematic).
+The cascode nodes do not set it. A wider MNC2 or MPC2, or 1 pF on sink_right or cor_n, moved that margin by a degree. An rppd in series with CCN lowers gmc and made the peak worse (-3.6 dB with 164 Ohm, +0.1 dB and a second crossing with 552 Ohm), and so did moving capacitance from CCN to CCP. On the old sizes, 0.5 pF from gate_p to avdd damped it (gm_db 16.6 dB, peak -21 dB with the noise sizes of 0fe9eb8 at tt).
+
+With the new sizes below, whose output devices are longer and whose sink mirror is faster, the NMOS half sets the local loop. A snubber from gate_n to vss (RDN, 2 kOhm of rppd, in series with CDN, 2.9 pF of cap_cmim) is resistive above 30 MHz and lifts the local loop's phase margin from 12 to 40 deg at tt. The alternatives each cost more:
+- 0.5 pF from gate_p to avdd reached 23 deg and slowed the output stage.
+- The same capacitance through 2 kOhm reached 57 deg but cut main_amp_ac to 65 deg of phase margin and 9.7 dB of gain margin.
+- 1 pF from out straight to gate_n gave 16.8 dB of gain margin but took 5 % off the unity-gain frequency.
+- The class-AB pair and its references at L = 2 um lowered the ac bench's gain margin at ss_cold and 2.4 V from 12.9 to 10.2 dB, and at L = 0.75 um raised it by 0.75 dB only.
+
+main_amp_ac reads a peak of -16.0 dB at 46 MHz and 16.0 dB of gain margin at tt (schematic, bde3ae9). The ac bench reads at least 13.7 dB and no second crossing at every corner from 1.3 V to 2.4 V, short of the 14 dB aimed at only at 2.4 V (13.71 dB at tt and at ss_cold). Its small step overshoots by at most 4.3 % (ff_hot) with one peak in the edge's slope.
 
 ## main_amp noise, gain and bandwidth budgets (R22, R23, input_noise)
 
-main_amp gave 43.3 nV/rtHz of the buffer's 48.9 nV/rtHz at 10 kHz (noise bench, tt), and its own gain was 82.6 dB at ff_hot, because MPC2 and MPF share only VSG of MPO, which falls to 0.78 V there. The cell now has a 320/6 pair at 60 uA a side (gm1 0.63 mS against 0.34 mS), a 120 uA tail at 2.5 uA/um, folding sources of 160/8, sinks of 30/6, cascodes twice and three times as wide, output devices at L = 1 um, Miller capacitors of 8 pF each and the snubber above. Its share reads 13.7 nV/rtHz at tt (estimate from .noise, schematic), and the whole buffer 19.4 nV/rtHz. The longer output devices raise VSG of MPO to about 1.0 V and VGS of MNO to 0.9 V, so every folding source, sink and cascode keeps at least 0.07 V over its Vdsat at each corner with the bias's own current (7.2, 9.7 and 13.2 uA). main_amp's gain is now at least 116 dB in main_amp_ac and 121 dB in the ac bench at every corner and over the input range.
+main_amp gave 43.3 nV/rtHz of the buffer's 48.9 nV/rtHz at 10 kHz (noise bench, tt), and its own gain was 82.6 dB at ff_hot, because MPC2 and MPF share only VSG of MPO, which falls to 0.78 V there. The cell now has the following, besides the snubber above:
+- a 320/6 pair at 60 uA a side (gm1 0.63 mS against 0.34 mS) on a 120 uA tail at 2.5 uA/um
+- folding sources of 160/8 and sinks of 30/6
+- cascodes twice and three times as wide as before
+- output devices at L = 1 um
+- Miller capacitors of 8 pF each
+
+Its share reads 13.7 nV/rtHz at tt (estimate from .noise, schematic), and the whole buffer 18.3 nV/rtHz. The longer output devices raise VSG of MPO to about 1.0 V and VGS of MNO to 0.9 V. Every folding source, sink and cascode then keeps at least 0.07 V over its Vdsat at each corner with the bias's own current (7.2, 9.7 and 13.2 uA). main_amp's gain is now at least 121 dB in main_amp_ac and in the ac bench at every corner and over the input range. At 1.3 V the tail keeps 0.14 V over its Vdsat at ss_cold.
+
+The folding sources' 2 x 1280 um2 of gate put about 14 pF on vbp, which MNB1's 10 uA took 2 us to pull down after the supply ramp. Until then the folding nodes collapsed, the output sat at avdd from 1.0 to 2.1 us, and the offset loop was left 5.5 mV to remove at its own time constant of 49 us. MNB1 and MPB1 now carry 20 uA. The output leaves avdd at 1.35 us and sits 2.4 mV low at 2 us (a 5 us copy of the power-up deck at tt).
 
 These steps did not reach their targets, each at tt on the schematic unless named:
 - A 240/5 pair at 100 uA with sources of 144/8 and sinks of 40/8 gave main_amp 14.6 nV/rtHz, but the ac bench read 4.58 MHz at ss_cold and 4.47 MHz at 1.3 V, against 4.6 MHz.
 - A 320/6 pair gave 13.5 nV/rtHz and a 400/6 pair 12.5 nV/rtHz, but main_amp_ac fell to 65.8 and 63.7 deg. The sinks' 2 x 320 um2 of gate on fold_left put the mirror pole near 16 MHz. Sinks of 30/6 gave 4.5 deg back but let the local resonance through (10.5 dB of gain margin) until gate_n was damped.
 - With the cascodes widened, MPB2 at 1/2 and MNB3 at 1/3.5 centred the headroom at tt but left MPC2 and MNC2 in triode at ff_hot with 13.2 uA of bias. MPB2 stays 1/1.5 and MNB3 is 1/2.8.
 
-The larger gm1 moves the offset loop's crossover f_x to 3.45 kHz at tt, 3.29 kHz at ss_cold and 3.91 kHz at ff_hot (ac bench), and a ±5 mV correction now asks ±3.2 uA of cor_ota. Both are for cor_ota to restore. At 10 kHz the lower f_x also lowers the shares that reach the input through the stabilization path (chop_ota 11.9, cor_ota 5.7 nV/rtHz), which return with f_x.
+The larger gm1 moves the offset loop's crossover f_x to 3.32 kHz at tt, 3.17 kHz at ss_cold and 3.77 kHz at ff_hot (ac bench), and a ±5 mV correction now asks ±3.2 uA of cor_ota. Both are for cor_ota to restore. At 10 kHz the lower f_x also lowers the shares that reach the input through the stabilization path (chop_ota 11.5 nV/rtHz), and those shares return with f_x.
 
 ## ac bench composite sweep at tt and 2.4 V
 
-With main_amp's gain at 134 dB the composite loop gain reaches 240 dB at 1 mHz. At tt and 2.4 V input the bench's first sweep (1 mHz to 100 MHz through 1e15 H and 1e6 F) jumps by up to 100 dB between neighbouring points, so it printed ugb_mhz 5.61, pm_deg 44.4 and fx_khz 100.4. The 200-points-a-decade sweep of the same run is smooth and gives 5.94 MHz and 69.2 deg. A copy of the deck with KLU, and another with 1e12 H and 1e3 F, ran smooth and both read 5.95 MHz, 69.1 deg and 3.49 kHz. The old cell shows two such jumps of 9 dB at the same point. The bench is not changed here.
+With main_amp's gain at 134 dB the composite loop gain reaches 240 dB at 1 mHz. At tt and 2.4 V input the bench's first sweep (1 mHz to 100 MHz through 1e15 H and 1e6 F) jumps by up to 100 dB between neighbouring points. It printed ugb_mhz 4.68, pm_deg 770.8 and fx_khz 123.3 on bde3ae9. The 200-points-a-decade sweep of the same run is smooth and gives 5.89 MHz and 68.1 deg. A copy of the deck with KLU ran smooth and read 5.89 MHz, 68.1 deg and 3.37 kHz, and one with 1e12 H and 1e3 F agreed with it on the earlier sizes. The old cell shows two such jumps of 9 dB at the same point. The bench is not changed here, so this entry is open.
