@@ -15,10 +15,12 @@ Rinp source inp 1k
 Cload out vss 20p
 
 * LOOP BREAK
-* Closed at DC, so the offset loop finds its own operating point, and open from 1 mHz up.
-* L C is large enough to keep the error under 1 % for a loop gain of 250 dB at 1 mHz.
-Lbreak out inn 1e15
-Cbreak inn drive 1e6
+* Closed at DC, so the offset loop finds its own operating point, and open from 1 mHz up. The
+* loop gain is read across the amplifier's own terminals, so L need only be far above the output's
+* impedance. With 1e15 H and 1e6 F the composite sweep jumped by up to 100 dB between points once
+* the loop gain reached 240 dB, and 1e12 H with 1e3 F keeps the matrix well conditioned.
+Lbreak out inn 1e12
+Cbreak inn drive 1e3
 Vdrive drive 0 dc 0 ac 1
 
 * CLOCK, RESET AND TRIM

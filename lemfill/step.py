@@ -12,6 +12,7 @@ GUARD = 10e-9
 GRID = 0.25e-9
 SLOPE_HEIGHT = 0.1
 SLOPE_PROMINENCE = 0.05
+SLOPE_SPACING = 2e-9
 
 
 def edges(time, source):
@@ -57,7 +58,9 @@ def response(time, out, start, stop, sign):
     grid = np.arange(0, t[-1], GRID)
     slope = np.gradient(np.interp(grid, t, error), GRID)
     top = slope.max()
-    peaks, _ = find_peaks(slope, height=SLOPE_HEIGHT * top, prominence=SLOPE_PROMINENCE * top)
+    # Peaks closer than 2 ns are one flat top that the grid split, far above any resonance here
+    peaks, _ = find_peaks(slope, height=SLOPE_HEIGHT * top, prominence=SLOPE_PROMINENCE * top,
+                          distance=int(round(SLOPE_SPACING / GRID)))
     return {
         "step_mv": abs(step) * 1e3,
         "overshoot_pct": 100 * overshoot / abs(step),

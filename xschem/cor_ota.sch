@@ -12,9 +12,9 @@ C {devices/opin.sym} -400 -40 0 0 {name=p5 lab=out_p}
 C {devices/opin.sym} -400 0 0 0 {name=p6 lab=out_n}
 C {devices/ipin.sym} -400 40 0 0 {name=p7 lab=ib}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNB0
-w=16e-6
+w=12e-6
 l=16e-6
-ng=4
+ng=3
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {takes the 10 uA from bias, L 16 um as the tails} 40 40 0 0 0.2 0.2 {}
+T {takes the 10 uA from bias, three units of the tails' 4/16, L 16 um as the tails} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MNTP
 w=8e-6
 l=16e-6
@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=src_p}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {split tail, half of MNB0, 2.5 uA even at ss_cold, L 16 um for low flicker} 440 40 0 0 0.2 0.2 {}
+T {split tail, two thirds of MNB0, above the 3.2 uA of a 5 mV correction at ss_cold, L 16 um for low flicker} 440 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MNTN
 w=8e-6
 l=16e-6
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=src_n}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {split tail, half of MNB0, 2.5 uA even at ss_cold, L 16 um for low flicker} 840 40 0 0 0.2 0.2 {}
+T {split tail, two thirds of MNB0, above the 3.2 uA of a 5 mV correction at ss_cold, L 16 um for low flicker} 840 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MIP
 w=10e-6
 l=1e-6
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {gm/Id 15, so rppd sets most of 1/gm_cor} 1640 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=RD1
 w=0.5e-6
-l=144e-6
+l=75e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -81,10 +81,10 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=l21 sig_type=std_logic lab=src_p}
 C {devices/lab_pin.sym} 2000 30 0 0 {name=l22 sig_type=std_logic lab=deg1}
-T {73 kOhm, a quarter of the degeneration} 2040 40 0 0 0.2 0.2 {}
+T {38 kOhm, a quarter of the degeneration, sets f_x near 6 kHz with gm1 0.62 mS} 2040 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RD2
 w=0.5e-6
-l=144e-6
+l=75e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 0 330 0 0 {name=l24 sig_type=std_logic lab=deg2}
 T {one quarter of the degeneration} 40 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=RD3
 w=0.5e-6
-l=144e-6
+l=75e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 400 330 0 0 {name=l26 sig_type=std_logic lab=deg3}
 T {one quarter of the degeneration} 440 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=RD4
 w=0.5e-6
-l=144e-6
+l=75e-6
 model=rppd
 body=vss
 spiceprefix=X
