@@ -44,8 +44,8 @@ C {devices/lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {5 uA} 440 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MPB1
-w=12.5e-6
-l=1e-6
+w=6.25e-6
+l=16e-6
 ng=5
 m=1
 model=sg13_hv_pmos
@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 820 30 0 0 {name=l9 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l11 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=avdd}
-T {PMOS reference, 1 uA a finger, gm/Id 10} 840 40 0 0 0.2 0.2 {}
+T {PMOS reference, 1 uA a finger, W/L 1.25/16 a finger for a high Vov and a low gm in the folding sources} 840 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MNB2
 w=10e-6
 l=2e-6
@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {2 uA} 1240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=MPB2
 w=1e-6
-l=3e-6
+l=14e-6
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -78,10 +78,10 @@ C {devices/lab_pin.sym} 1620 30 0 0 {name=l17 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l19 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=avdd}
-T {low W/L sets the PMOS cascode gate} 1640 40 0 0 0.2 0.2 {}
+T {W/L 1/14 lowers vcp, so the folding sources keep 0.3 V over their Vdsat} 1640 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MPB3
-w=5e-6
-l=1e-6
+w=2.5e-6
+l=16e-6
 ng=2
 m=1
 model=sg13_hv_pmos
@@ -90,19 +90,19 @@ C {devices/lab_pin.sym} 20 330 0 0 {name=l21 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l22 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l23 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l24 sig_type=std_logic lab=avdd}
-T {2 uA} 40 340 0 0 0.2 0.2 {}
+T {2 uA into the sink reference stack} 40 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 300 0 0 {name=MNB3
-w=0.5e-6
-l=4e-6
-ng=1
+w=16e-6
+l=0.5e-6
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l25 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l26 sig_type=std_logic lab=vcn}
-C {devices/lab_pin.sym} 420 330 0 0 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 330 0 0 {name=l27 sig_type=std_logic lab=vsink}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {low W/L sets the NMOS cascode gate} 440 340 0 0 0.2 0.2 {}
+T {stacked on MNBS, wide so its Vgs sits 0.36 V under MNC's and the sinks keep their Vds} 440 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 800 300 0 0 {name=RRT
 w=0.5e-6
 l=297e-6
@@ -138,8 +138,8 @@ C {devices/lab_pin.sym} 1620 330 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 300 0 0 {name=l36 sig_type=std_logic lab=vss}
 T {its Vgs rises at ss_cold and falls at ff_hot, against avdd} 1640 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 300 0 0 {name=MPR
-w=10e-6
-l=1e-6
+w=5e-6
+l=16e-6
 ng=4
 m=1
 model=sg13_hv_pmos
@@ -300,9 +300,9 @@ C {devices/lab_pin.sym} 1180 1200 0 0 {name=l86 sig_type=std_logic lab=tb3}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l87 sig_type=std_logic lab=bit3}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l88 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1500 0 0 {name=MIP
-w=2e-6
-l=0.5e-6
-ng=1
+w=7.5e-6
+l=1.2e-6
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -310,11 +310,11 @@ C {devices/lab_pin.sym} 20 1470 0 0 {name=l89 sig_type=std_logic lab=fold_n}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l90 sig_type=std_logic lab=in_p}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l91 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 1500 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {gm/Id 10 at 10 uA, 1 um2 of gate to keep the swapped charge small} 40 1540 0 0 0.2 0.2 {}
+T {9 um2 a side for 3.3 mV of offset sigma, W/L 6.25 at L 1.2 um for gm/Id 10 at 10 uA} 40 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 1500 0 0 {name=MIN
-w=2e-6
-l=0.5e-6
-ng=1
+w=7.5e-6
+l=1.2e-6
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -323,8 +323,8 @@ C {devices/lab_pin.sym} 380 1500 0 0 {name=l94 sig_type=std_logic lab=in_n}
 C {devices/lab_pin.sym} 420 1530 0 0 {name=l95 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 420 1500 0 0 {name=l96 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 1500 0 0 {name=MPF1
-w=34e-6
-l=1e-6
+w=17e-6
+l=16e-6
 ng=13
 m=1
 model=sg13_hv_pmos
@@ -333,10 +333,10 @@ C {devices/lab_pin.sym} 820 1530 0 0 {name=l97 sig_type=std_logic lab=fold_p}
 C {devices/lab_pin.sym} 780 1500 0 0 {name=l98 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 820 1470 0 0 {name=l99 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 820 1500 0 0 {name=l100 sig_type=std_logic lab=avdd}
-T {15 uA, fixed part of the folding source} 840 1540 0 0 0.2 0.2 {}
+T {15 uA fixed part of the folding source, 28 uS against the pair's 99} 840 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1500 0 0 {name=MPF2
-w=34e-6
-l=1e-6
+w=17e-6
+l=16e-6
 ng=13
 m=1
 model=sg13_hv_pmos
@@ -346,9 +346,9 @@ C {devices/lab_pin.sym} 1180 1500 0 0 {name=l102 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1220 1470 0 0 {name=l103 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 1220 1500 0 0 {name=l104 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1500 0 0 {name=MPM1
-w=10e-6
-l=1e-6
-ng=4
+w=1e-6
+l=2e-6
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -356,11 +356,11 @@ C {devices/lab_pin.sym} 1620 1530 0 0 {name=l105 sig_type=std_logic lab=fold_p}
 C {devices/lab_pin.sym} 1580 1500 0 0 {name=l106 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 1620 1470 0 0 {name=l107 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 1620 1500 0 0 {name=l108 sig_type=std_logic lab=avdd}
-T {4 uA set by the CMFB, a small share keeps its loop fast and stable} 1640 1540 0 0 0.2 0.2 {}
+T {4 uA set by the CMFB, W/L 1/2 for 11 uS of noise gm and little gate on vcmfb} 1640 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1500 0 0 {name=MPM2
-w=10e-6
-l=1e-6
-ng=4
+w=1e-6
+l=2e-6
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -392,9 +392,9 @@ C {devices/lab_pin.sym} 380 1800 0 0 {name=l118 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 420 1770 0 0 {name=l119 sig_type=std_logic lab=fold_n}
 C {devices/lab_pin.sym} 420 1800 0 0 {name=l120 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 1800 0 0 {name=MNC1
-w=4e-6
-l=0.5e-6
-ng=2
+w=1e-6
+l=1e-6
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -402,11 +402,11 @@ C {devices/lab_pin.sym} 820 1770 0 0 {name=l121 sig_type=std_logic lab=out_p}
 C {devices/lab_pin.sym} 780 1800 0 0 {name=l122 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 820 1830 0 0 {name=l123 sig_type=std_logic lab=sink_p}
 C {devices/lab_pin.sym} 820 1800 0 0 {name=l124 sig_type=std_logic lab=vss}
-T {10 uA} 840 1840 0 0 0.2 0.2 {}
+T {9 uA, W/L 1/1 puts its Vgs above MNB3's} 840 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1800 0 0 {name=MNC2
-w=4e-6
-l=0.5e-6
-ng=2
+w=1e-6
+l=1e-6
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -415,26 +415,26 @@ C {devices/lab_pin.sym} 1180 1800 0 0 {name=l126 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 1220 1830 0 0 {name=l127 sig_type=std_logic lab=sink_n}
 C {devices/lab_pin.sym} 1220 1800 0 0 {name=l128 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1800 0 0 {name=MNS1
-w=50e-6
-l=2e-6
-ng=100
+w=2e-6
+l=8e-6
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1770 0 0 {name=l129 sig_type=std_logic lab=sink_p}
-C {devices/lab_pin.sym} 1580 1800 0 0 {name=l130 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 1580 1800 0 0 {name=l130 sig_type=std_logic lab=vsink}
 C {devices/lab_pin.sym} 1620 1830 0 0 {name=l131 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 1800 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {10 uA, folded branch} 1640 1840 0 0 0.2 0.2 {}
+T {9 uA, four units of MNBS, 20 uS against the pair's 99} 1640 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1800 0 0 {name=MNS2
-w=50e-6
-l=2e-6
-ng=100
+w=2e-6
+l=8e-6
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1770 0 0 {name=l133 sig_type=std_logic lab=sink_n}
-C {devices/lab_pin.sym} 1980 1800 0 0 {name=l134 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 1980 1800 0 0 {name=l134 sig_type=std_logic lab=vsink}
 C {devices/lab_pin.sym} 2020 1830 0 0 {name=l135 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 1800 0 0 {name=l136 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 2100 0 0 {name=MC1
@@ -473,9 +473,9 @@ C {devices/lab_pin.sym} 1620 2130 0 0 {name=l151 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 2100 0 0 {name=l152 sig_type=std_logic lab=vss}
 T {4 uA tail of the out_p pair} 1640 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2400 0 0 {name=MPD1
-w=10e-6
-l=1e-6
-ng=4
+w=1e-6
+l=2e-6
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -485,9 +485,9 @@ C {devices/lab_pin.sym} 20 2370 0 0 {name=l155 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 20 2400 0 0 {name=l156 sig_type=std_logic lab=avdd}
 T {balances MPD2} 40 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 2400 0 0 {name=MPD2
-w=10e-6
-l=1e-6
-ng=4
+w=1e-6
+l=2e-6
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -532,3 +532,15 @@ C {devices/lab_pin.sym} 1580 2700 0 0 {name=l170 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1620 2730 0 0 {name=l171 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 2700 0 0 {name=l172 sig_type=std_logic lab=vss}
 T {4 uA tail of the out_n pair} 1640 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 2400 0 0 {name=MNBS
+w=0.5e-6
+l=8e-6
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 820 2370 0 0 {name=l173 sig_type=std_logic lab=vsink}
+C {devices/lab_pin.sym} 780 2400 0 0 {name=l174 sig_type=std_logic lab=vsink}
+C {devices/lab_pin.sym} 820 2430 0 0 {name=l175 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 2400 0 0 {name=l176 sig_type=std_logic lab=vss}
+T {sink reference, takes the 2 uA of MPB3 at a Vdsat near 0.64 V} 840 2440 0 0 0.2 0.2 {}

@@ -103,3 +103,9 @@ The third attempt lengthened chop_ota's PMOS reference group to L = 16 um with v
 ## Noise resizing not kept, power-up too slow
 
 With the third attempt above in place (commit 0fe9eb8) the powerup bench no longer finished inside its 15 minutes at tt. Run alone, its macro deck took 7 CPU minutes for the first 5 us after the supply ramp, with 34,715 time points against 4,878 for the first 3 us at a steady supply, while the settle bench of the same circuits ran normally (121.3 us, 0.21 uV at tt). The cause was not found in the time there was, so the three cells went back to their earlier sizes, and the input_noise row stands in signoff/pending at 48.9 nV/rtHz, with 23.0 nV/rtHz as the best figure of the attempts.
+
+## chop_ota input pair offset and white noise
+
+The 2 um × 0.5 um input pair gave the chopped OTA an offset sigma of about 10 mV, and the offset bench's ripple at F_CH reached 2.9 mV from peak to peak over its eight samples. The pair now has nine times the gate area. A first cut kept W/L at 4 (6 um × 1.5 um), and channel_gm read 80.8 uS at tt, because the longer device carries less current a square at the same gm/Id. The pair is now 7.5 um × 1.2 um (ng = 2), which gives 98.4 uS at tt and a worse-edge c_swap of 20.0 fF at tt, 20.1 fF at ss_cold and 20.7 fF at ff_hot (input_charge). A DC Monte Carlo of the chop_ota alone (200 fixed-seed samples of the kit's mismatch model at tt, outputs held at 1.6 V) reads an input offset sigma of 10.9 mV before and 3.3 mV after. The pair is 9.8 mV of the first and 3.1 mV of the second. Scaled by that sigma and the gm, the worst ripple of 2.9 mV becomes about 0.85 mV. The offset bench was not run, and its samples draw anew once devices are added.
+
+The noise sizes of commit 0fe9eb8 (PMOS reference group at L = 16 um, vcp lowered, sinks at L = 8 um on a stacked reference) were restored with the larger pair. The noise bench then read share_chop_ota_nv = 13.2 nV/rtHz at tt (an estimate from .noise, schematic), against 12. The pair gave 6.1 a device, the folding sources 4.5, the CMFB sources 4.3 and the sinks 3.4. The CMFB sources and their diodes are now W/L 1/2 and no longer 10/1. That cuts their gm from 41 to 11 uS, and the vcmfb node has less gate than before, which the L = 3 um attempt lacked. The PMOS reference group and the folding sources now have half their width at L = 16 um, for 28 uS in place of 41, with MPB2 at 1/14 to keep 0.3 V over their Vdsat. The sinks and MNBS have half their width as well, for 20 uS in place of 29. MNB3 is widened to 16/0.5 and MNC narrowed to 1/1, so that the sink node sits 0.36 V below vsink and both the sinks and the cascodes stay in saturation. The noise bench reads 11.4 nV/rtHz at tt, and channel_gm's CMFB margins rise to 74.1 and 64.6 deg at tt.
