@@ -106,6 +106,10 @@ With the third attempt above in place (commit 0fe9eb8) the powerup bench no long
 
 ## chop_ota input pair offset and white noise
 
-The 2 um × 0.5 um input pair gave the chopped OTA an offset sigma of about 10 mV, and the offset bench's ripple at F_CH reached 2.9 mV from peak to peak over its eight samples. The pair now has nine times the gate area. A first cut kept W/L at 4 (6 um × 1.5 um), and channel_gm read 80.8 uS at tt, because the longer device carries less current a square at the same gm/Id. The pair is now 7.5 um × 1.2 um (ng = 2), which gives 98.4 uS at tt and a worse-edge c_swap of 20.0 fF at tt, 20.1 fF at ss_cold and 20.7 fF at ff_hot (input_charge). A DC Monte Carlo of the chop_ota alone (200 fixed-seed samples of the kit's mismatch model at tt, outputs held at 1.6 V) reads an input offset sigma of 10.9 mV before and 3.3 mV after. The pair is 9.8 mV of the first and 3.1 mV of the second. Scaled by that sigma and the gm, the worst ripple of 2.9 mV becomes about 0.85 mV. The offset bench was not run, and its samples draw anew once devices are added.
+The 2 um × 0.5 um input pair gave the chopped OTA an offset sigma of about 10 mV, and the offset bench's ripple at F_CH reached 2.9 mV from peak to peak over its eight samples. The pair now has nine times the gate area. A first cut kept W/L at 4 (6 um × 1.5 um), and channel_gm read 80.8 uS at tt, because the longer device carries less current a square at the same gm/Id. The pair is now 7.5 um × 1.2 um (ng = 2), which gives 98.4 uS at tt and a worse-edge c_swap of 20.0 fF at tt, 20.1 fF at ss_cold and 20.7 fF at ff_hot (input_charge). A DC Monte Carlo of the chop_ota alone (200 fixed-seed samples of the kit's mismatch model at tt, outputs held at 1.6 V) reads an input offset sigma of 10.9 mV before and 3.3 mV after. The pair's own threshold difference is 9.8 mV and 3.1 mV of those, and the other devices give 3.6 mV and 0.9 mV. Scaled by that sigma and by the gm, the worst ripple of 2.9 mV becomes about 0.85 mV. The offset bench was not run, and since a device was added its eight samples are new draws, so their worst can land above or below that.
 
-The noise sizes of commit 0fe9eb8 (PMOS reference group at L = 16 um, vcp lowered, sinks at L = 8 um on a stacked reference) were restored with the larger pair. The noise bench then read share_chop_ota_nv = 13.2 nV/rtHz at tt (an estimate from .noise, schematic), against 12. The pair gave 6.1 a device, the folding sources 4.5, the CMFB sources 4.3 and the sinks 3.4. The CMFB sources and their diodes are now W/L 1/2 and no longer 10/1. That cuts their gm from 41 to 11 uS, and the vcmfb node has less gate than before, which the L = 3 um attempt lacked. The PMOS reference group and the folding sources now have half their width at L = 16 um, for 28 uS in place of 41, with MPB2 at 1/14 to keep 0.3 V over their Vdsat. The sinks and MNBS have half their width as well, for 20 uS in place of 29. MNB3 is widened to 16/0.5 and MNC narrowed to 1/1, so that the sink node sits 0.36 V below vsink and both the sinks and the cascodes stay in saturation. The noise bench reads 11.4 nV/rtHz at tt, and channel_gm's CMFB margins rise to 74.1 and 64.6 deg at tt.
+The noise sizes of commit 0fe9eb8 (PMOS reference group at L = 16 um, vcp lowered, sinks at L = 8 um on a stacked reference) were restored with the larger pair. The noise bench then read share_chop_ota_nv = 13.2 nV/rtHz at tt (an estimate from .noise, schematic), against 12. The pair gave 6.1 a device, the folding sources 4.5, the CMFB sources 4.3 and the sinks 3.4. The CMFB sources and their diodes are now W/L 1/2 and no longer 10/1. That cuts their gm from 41 to 11 uS and leaves less gate on vcmfb than before, where the L = 3 um attempt had added gate. The PMOS reference group and the folding sources now have half their width at L = 16 um, for 28 uS in place of 41, with MPB2 at 1/14 to keep 0.3 V over their Vdsat. The sinks and MNBS have half their width as well, for 20 uS in place of 29. MNB3 is widened to 16/0.5 and MNC narrowed to 1/1, so that the sink node sits 0.36 V below vsink and both the sinks and the cascodes stay in saturation. The noise bench reads 11.4 nV/rtHz at tt, and channel_gm's CMFB margins rise to 74.1 and 64.6 deg at tt. The macro's cmfb bench reads 64.5, 64.6 and 63.8 deg at tt, ss_cold and ff_hot.
+
+## Handover loss figure at ss_cold after the chop_ota resizing
+
+With the resized chop_ota the handover bench reads lost_ps = 24.0 ps at ss_cold (channel 2, 6.4 ps for channel 1), against -1.84 ps before, while tt and ff_hot stay at -0.56 and -0.09 ps and the step figures stay within 9 ps. The figure is the difference between the bench's two transients, and saved waveforms show that those two runs already start from different operating points. At time zero the OTA outputs of channel 2 sit at 1.582 V and 1.591 V common mode, 59 mV and 27 mV differential, with vcmfb at 1.794 V and 1.817 V, and before the resizing both runs start from the same point to five digits. The likely cause is that .ic holds the integrator inputs at 1.6 V through the operating point while the chop_ota's CMFB aims at about 1.53 V at ss_cold, so the operating point is poorly defined in the common mode, which then settles slowly through the integrator (the cmfb bench gives the OTA's common-mode loop into the integrator a crossover near 80 kHz). Just before channel 2's hand-back at 3.75 us both runs agree again at its idle node, but they differ by 13 mV of common mode after it, and that difference turns into about 1 nA of differential current over the following 2.5 us. The charge counted as lost is therefore mostly the two starts' difference, not charge through the short. No change was made, because the fix belongs in the bench (the same operating point for both transients, or a start nearer the settled common mode), which changes what lost_ps measures. This item is open.
