@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(wildcard rtl/*.sv)
 RTL_TESTS := $(wildcard tests/*_tb.sv)
 
-.PHONY: all setup netlists rtl test test-python test-rtl signoff pending check sim crossings clean
+.PHONY: all setup netlists rtl test test-python test-rtl signoff pending check sim step-plot crossings clean
 
 all: netlists rtl
 
@@ -61,6 +61,11 @@ check: setup all test signoff pending
 sim: setup all
 	signoff sim signoff/lemfill.toml settle --corner tt
 	$(PYTHON) -m lemfill.settle build/signoff/lemfill.sim.settle/spec/settle/tt/buffer.txt --plot doc/settle_tt.png
+
+# The step plot of the datasheet, from the step bench at tt
+step-plot: all
+	signoff sim signoff/lemfill.toml step --corner tt --out build/signoff/step-plot
+	$(PYTHON) -m lemfill.step build/signoff/step-plot/spec/step/tt/step.txt --plot doc/step_tt.png
 
 # CROSSINGS
 # Each block's shortest bench and the macro's ac at the corners that sign-off skips; a record, not CI.

@@ -89,6 +89,7 @@ def measure(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="overshoot, settling and ringing of a small step")
     parser.add_argument("waveform", help="wrdata file of v(out) and v(source)")
+    parser.add_argument("--plot", help="PNG of both edges against the source")
     args = parser.parse_args(argv)
     try:
         figures = measure(args.waveform)
@@ -97,7 +98,31 @@ def main(argv=None):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if args.plot:
+        plot(args.waveform, args.plot)
     return 0
+
+
+def plot(waveform, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    time, columns = read_wrdata(waveform, ["out", "source"])
+    found = edges(time, columns["source"])
+    base = columns["source"].min()
+    figure, axes = plt.subplots(1, len(found), figsize=(6, 2.6), dpi=100, sharey=True)
+    for axis, (start, sign) in zip(np.atleast_1d(axes), found):
+        inside = (time >= start - 20e-9) & (time <= start + 300e-9)
+        t = (time[inside] - start) * 1e9
+        axis.plot(t, (columns["source"][inside] - base) * 1e3, color="0.6", label="source")
+        axis.plot(t, (columns["out"][inside] - base) * 1e3, label="out")
+        axis.set_xlabel("time from the edge (ns)")
+        axis.set_title("rising edge" if sign > 0 else "falling edge", fontsize=9)
+        axis.grid(True, lw=0.3)
+    np.atleast_1d(axes)[0].set_ylabel("above the low level (mV)")
+    np.atleast_1d(axes)[0].legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
 
 
 if __name__ == "__main__":
