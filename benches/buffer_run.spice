@@ -41,8 +41,16 @@ XDUT avdd dvdd vss inp out out clk rst_n trim3 trim2 trim1 trim0 lemfill
 .csparam replica_skew={replica_skew}
 .csparam chopped_pairs_ideal={chopped_pairs_ideal}
 
+* SOLVER
+* KLU takes the same steps as the default solver in about 10 % less time. It stays out of the .noise decks,
+* which it breaks.
+.options klu
+
 .control
 set num_threads=1
+* A deck with XSPICE devices runs at trtol=1 unless xtrtol is set. ngspice's default of 7 halves the steps
+* at the logic's edges, which are most of the run, and moves no period mean by more than 0.01 uV.
+set xtrtol=7
 save v(out) v(source) v(xdut.ch1) v(xdut.hold_p) v(xdut.hold_n)
 if main_skew ne 0
   alter @n.xdut.xmain.xmip.nsg13_hv_nmos[delvto]=$&main_skew
@@ -59,7 +67,9 @@ if chopped_pairs_ideal ne 0
   alter @n.xdut.xchannel2.xota.xmip.nsg13_hv_nmos[delvto]=0
   alter @n.xdut.xchannel2.xota.xmin.nsg13_hv_nmos[delvto]=0
 end
-tran 10n 250u
+* Between the clock edges the step grows to 100 ns, where tstep alone held it at 10 ns.
+tran 10n 250u 0 100n
+rusage tranpoints accept rejected traniter trantime
 let error = v(out) - v(source)
 let held = v(xdut.hold_p) - v(xdut.hold_n)
 wrdata buffer.txt error v(xdut.ch1) held

@@ -3,6 +3,7 @@ import pytest
 from lemfill.powerup import RunError, combine, main
 
 MACRO_LOG = """Circuit: Lemfill power-up from a 1 us ramp of both supplies, clock running
+Override trtol to 7 for xspice 'A' devices
 full                =  3.300000e+00
 t90                 =  9.000000e-07
 idd_ma = 0.85
@@ -14,6 +15,11 @@ i_cor_ua = 9.65
 i_rep1_ua = 9.62
 i_rep2_ua = 9.62
 t_macro_us = {macro}
+Transient timepoints = 10614
+Accepted timepoints = 9045
+Rejected timepoints = 1569
+Transient iterations = 31594
+Transient analysis time = 153.444
 """
 
 BIAS_LOG = """Circuit: Bias start-up from a 1 ms supply ramp and from a forced zero-current state

@@ -53,6 +53,7 @@ save v(avdd_ramp)
 save i(vramp_main) i(vramp_ch1) i(vramp_ch2) i(vramp_int) i(vramp_cor) i(vramp_rep1) i(vramp_rep2)
 save i(vzero_main) i(vzero_ch1) i(vzero_ch2) i(vzero_int) i(vzero_cor) i(vzero_rep1) i(vzero_rep2)
 tran 100n 1.04m
+rusage tranpoints accept rejected traniter trantime
 
 * START-UP
 * Final values are means over the last 20 us. An output that ends below 1 uA never started,

@@ -1,7 +1,7 @@
 Lemfill power-up from a 1 us ramp of both supplies, clock running
 * rshunt gives every node 1 TOhm to ground. Without it, a macro whose bias had not started stopped with
 * "timestep too small" at inp as dvdd passed 0.6 V, since the unbiased OTAs leave nodes floating.
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e12 klu
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/lemfill.spice
 .include $ROOT/spice/phase_gen_cosim.spice
@@ -38,21 +38,25 @@ XDUT avdd dvdd vss inp out out clk rst_n trim3 trim2 trim1 trim0 lemfill
 
 .control
 set num_threads=1
+* As in the buffer run, xtrtol puts back ngspice's default trtol, which XSPICE devices lower to 1.
+set xtrtol=7
 save v(avdd) v(xdut.ch1) i(vavdd) i(vdvdd)
 save @n.xdut.xbias.xmo1.nsg13_hv_pmos[ids] @n.xdut.xbias.xmo2.nsg13_hv_pmos[ids]
 save @n.xdut.xbias.xmo3.nsg13_hv_pmos[ids] @n.xdut.xbias.xmo4.nsg13_hv_pmos[ids]
 save @n.xdut.xbias.xmo5.nsg13_hv_pmos[ids] @n.xdut.xbias.xmo6.nsg13_hv_pmos[ids]
 save @n.xdut.xbias.xmo7.nsg13_hv_pmos[ids]
-tran 10n 60u
+* The run ends just after the ch1 rise at 42.5 us, so the figures are means over two whole periods from 22.5 us.
+tran 10n 43u 0 100n
+rusage tranpoints accept rejected traniter trantime
 
 * WHOLE CHOPPING PERIODS AFTER START-UP
 * A failed meas keeps its old value, so each starts from a value that the checks below reject.
-let run_end = 60u
+let run_end = 43u
 let full = -1
 let t90 = -1
 let t_first = -1
 let t_last = -1
-meas tran full find v(avdd) at=59u
+meas tran full find v(avdd) at=42u
 let level = 0.9*full
 let threshold = 0.5*full
 meas tran t90 when v(avdd)=$&level rise=1
