@@ -103,3 +103,14 @@ The third attempt lengthened chop_ota's PMOS reference group to L = 16 um with v
 ## Noise resizing not kept, power-up too slow
 
 With the third attempt above in place (commit 0fe9eb8) the powerup bench no longer finished inside its 15 minutes at tt. Run alone, its macro deck took 7 CPU minutes for the first 5 us after the supply ramp, with 34,715 time points against 4,878 for the first 3 us at a steady supply, while the settle bench of the same circuits ran normally (121.3 us, 0.21 uV at tt). The cause was not found in the time there was, so the three cells went back to their earlier sizes, and the input_noise row stands in signoff/pending at 48.9 nV/rtHz, with 23.0 nV/rtHz as the best figure of the attempts.
+
+## Long macro transients over their CPU budget
+
+At commit fb357c8 the settle run at tt took 230,050 Newton iterations over 64,977 accepted time points, 21.6 CPU minutes on the shared 8-core machine, and the settle run at ss_cold did not finish inside its 30 minutes there (it read 121.26 us and 0.229 uV after 32.4 CPU minutes with the limit raised in a scratch copy). Two thirds of the points were steps under 100 ps in the 2 ns from 5.5 ns after every clock edge, where the logic's outputs switch the buffers, level shifters and choppers. Most of the others sat at 10 ns, the maximum step that tstep sets by default. XSPICE lowers trtol to 1 in any deck with A devices.
+
+The buffer run and the powerup macro deck now set xtrtol=7, which restores ngspice's default trtol and halves the number of steps at the edges, take a maximum step of 100 ns, and use KLU, which takes the same steps as the default solver in about 10 % less time. The settle run at tt then takes 115,319 iterations over 25,332 points and 10.5 CPU minutes. Against the old runs, every period mean of the error moved by under 0.01 uV at tt and ss_cold and on the first two offset samples, the integrator outputs by under 1 uV, and the ripple over the last period by under 2 %. At ff_hot only the first period moved by more (0.023 uV, and 2.4 uV on the integrator outputs), because the old run's second ch1 edge came 1 ns later than every other one. The powerup macro deck also ends at 43 us, after the ch1 rise at 42.5 us, so idd and the final bias currents are means over two chopping periods from 22.5 us instead of three. idd_ma and the bias currents read the same to five digits at every corner, t_macro_us moved by under 0.4 %, and the open start-up fault still reads 1038 us at every corner. The time-outs of settle and offset are now 25 minutes and that of powerup 10, about twice the slowest new run here.
+
+Three other cuts were not made:
+- A shorter offset run. Sample 1 still moved by 0.08 uV a period at 250 us, and a 200 us run would end on the period mean at 191.26 us, 3.25 uV against 4.33 uV.
+- A start nearer the settled state for the offset bench. The settled integrator outputs differ from sample to sample, and d_cosim allows the deck no analysis besides the transient. Its operating point, with the integrator left free, would null the offset of a chopped OTA (about 10 mV) instead of the main amplifier's.
+- Fewer saved nodes. The buffer run saves five vectors, and their output is a small part of the time.
