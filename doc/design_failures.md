@@ -151,3 +151,14 @@ The noise sizes of commit 0fe9eb8 (PMOS reference group at L = 16 um, vcp lowere
 ## Handover loss figure at ss_cold after the chop_ota resizing
 
 With the resized chop_ota the handover bench reads lost_ps = 24.0 ps at ss_cold (channel 2, 6.4 ps for channel 1), against -1.84 ps before, while tt and ff_hot stay at -0.56 and -0.09 ps and the step figures stay within 9 ps. The figure is the difference between the bench's two transients, and saved waveforms show that those two runs already start from different operating points. At time zero the OTA outputs of channel 2 sit at 1.582 V and 1.591 V common mode, 59 mV and 27 mV differential, with vcmfb at 1.794 V and 1.817 V, and before the resizing both runs start from the same point to five digits. The likely cause is that .ic holds the integrator inputs at 1.6 V through the operating point while the chop_ota's CMFB aims at about 1.53 V at ss_cold, so the operating point is poorly defined in the common mode, which then settles slowly through the integrator (the cmfb bench gives the OTA's common-mode loop into the integrator a crossover near 80 kHz). Just before channel 2's hand-back at 3.75 us both runs agree again at its idle node, but they differ by 13 mV of common mode after it, and that difference turns into about 1 nA of differential current over the following 2.5 us. The charge counted as lost is therefore mostly the two starts' difference, not charge through the short. No change was made, because the fix belongs in the bench (the same operating point for both transients, or a start nearer the settled common mode), which changes what lost_ps measures. This item is open.
+
+## Long macro transients over their CPU budget
+
+At commit fb357c8 the settle run at tt took 230,050 Newton iterations over 64,977 accepted time points, 21.6 CPU minutes on the shared 8-core machine, and the settle run at ss_cold did not finish inside its 30 minutes there (it read 121.26 us and 0.229 uV after 32.4 CPU minutes with the limit raised in a scratch copy). Two thirds of the points were steps under 100 ps in the 2 ns from 5.5 ns after every clock edge, where the logic's outputs switch the buffers, level shifters and choppers. Most of the others sat at 10 ns, the maximum step that tstep sets by default. XSPICE lowers trtol to 1 in any deck with A devices.
+
+The buffer run and the powerup macro deck now set xtrtol=7, which restores ngspice's default trtol and halves the number of steps at the edges, take a maximum step of 100 ns, and use KLU, which takes the same steps as the default solver in about 10 % less time. The settle run at tt then takes 115,319 iterations over 25,332 points and 10.5 CPU minutes. Against the old runs, every period mean of the error moved by under 0.01 uV at tt and ss_cold and on the first two offset samples, the integrator outputs by under 1 uV, and the ripple over the last period by under 2 %. At ff_hot only the first period moved by more (0.023 uV, and 2.4 uV on the integrator outputs), because the old run's second ch1 edge came 1 ns later than every other one. The powerup macro deck also ends at 43 us, after the ch1 rise at 42.5 us, so idd and the final bias currents are means over two chopping periods from 22.5 us instead of three. idd_ma and the bias currents read the same to five digits at every corner, t_macro_us moved by under 0.4 %, and the open start-up fault still reads 1038 us at every corner. The time-outs of settle and offset are now 25 minutes and that of powerup 10, about twice the slowest new run here.
+
+Three other cuts were not made:
+- A shorter offset run. Sample 1 still moved by 0.08 uV a period at 250 us, and a 200 us run would end on the period mean at 191.26 us, 3.25 uV against 4.33 uV.
+- A start nearer the settled state for the offset bench. The settled integrator outputs differ from sample to sample, and d_cosim allows the deck no analysis besides the transient. Its operating point, with the integrator left free, would null the offset of a chopped OTA (about 10 mV) instead of the main amplifier's.
+- Fewer saved nodes. The buffer run saves five vectors, and their output is a small part of the time.
