@@ -1,5 +1,5 @@
 Lemfill open-loop response, supply rejection and offset-loop crossover, chopper frozen
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .include $ROOT/spice/lemfill.spice
 .include $ROOT/spice/phase_gen_frozen.spice
 
@@ -15,12 +15,11 @@ Rinp source inp 1k
 Cload out vss 20p
 
 * LOOP BREAK
-* Closed at DC, so the offset loop finds its own operating point, and open from 1 mHz up. The
-* loop gain is read across the amplifier's own terminals, so L need only be far above the output's
-* impedance. With 1e15 H and 1e6 F the composite sweep jumped by up to 100 dB between points once
-* the loop gain reached 240 dB, and 1e12 H with 1e3 F keeps the matrix well conditioned.
-Lbreak out inn 1e12
-Cbreak inn drive 1e3
+* Closed at DC, so the offset loop finds its own operating point, and open from 1 mHz up. With
+* some 250 dB of loop gain the default solver's composite sweep jumped by up to 100 dB between
+* points, and a smaller L C left the loop closed through the break below 10 mHz, so the deck uses KLU.
+Lbreak out inn 1e15
+Cbreak inn drive 1e6
 Vdrive drive 0 dc 0 ac 1
 
 * CLOCK, RESET AND TRIM
@@ -30,6 +29,11 @@ Rtrim3 dvdd trim3 1k
 Rtrim2 vss trim2 1k
 Rtrim1 vss trim1 1k
 Rtrim0 vss trim0 1k
+
+* OPERATING POINT
+* The DC loop through main_amp, the integrator and cor_ota has some 240 dB of gain, and the
+* operating point failed at some corners without a first guess for the integrator.
+.nodeset v(xdut.hold_p)=1.6 v(xdut.hold_n)=1.6 v(xdut.int_p)=1.6 v(xdut.int_n)=1.6 v(out)={input_cm}
 
 XDUT avdd dvdd vss inp inn out clk rst_n trim3 trim2 trim1 trim0 lemfill
 

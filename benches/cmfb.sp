@@ -1,5 +1,5 @@
 Lemfill common-mode feedback loops of the chopped OTAs and the integrator, phases frozen
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .include $ROOT/spice/lemfill.spice
 .include $ROOT/spice/phase_gen_frozen.spice
 
@@ -20,6 +20,11 @@ Rtrim3 dvdd trim3 1k
 Rtrim2 vss trim2 1k
 Rtrim1 vss trim1 1k
 Rtrim0 vss trim0 1k
+
+* OPERATING POINT
+* The DC loop through main_amp, the integrator and cor_ota has some 240 dB of gain, and the
+* operating point failed at some corners without a first guess for the integrator.
+.nodeset v(xdut.hold_p)=1.6 v(xdut.hold_n)=1.6 v(xdut.int_p)=1.6 v(xdut.int_n)=1.6 v(out)=1.8
 
 XDUT avdd dvdd vss inp out out clk rst_n trim3 trim2 trim1 trim0 lemfill
 

@@ -368,15 +368,15 @@ body=vss
 spiceprefix=X
 b=0
 m=1}
-C {devices/lab_pin.sym} 0 1470 0 0 {name=l117 sig_type=std_logic lab=gate_n}
-C {devices/lab_pin.sym} 0 1530 0 0 {name=l118 sig_type=std_logic lab=damp_n}
-T {2 kOhm damps the Miller capacitors' local loop around the output stage near 45 MHz} 40 1540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 1470 0 0 {name=l117 sig_type=std_logic lab=damp_n}
+C {devices/lab_pin.sym} 0 1530 0 0 {name=l118 sig_type=std_logic lab=vss}
+T {2 kOhm damps the Miller capacitors' local loop around the output stage near 45 MHz. Placed on the vss side of CDN, since on the gate_n side its DC-floating node failed the macro's operating point} 40 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 1500 0 0 {name=CDN
 model=cap_cmim
 w=44e-6
 l=44e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 400 1470 0 0 {name=l119 sig_type=std_logic lab=damp_n}
-C {devices/lab_pin.sym} 400 1530 0 0 {name=l120 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 400 1470 0 0 {name=l119 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 400 1530 0 0 {name=l120 sig_type=std_logic lab=damp_n}
 T {2.9 pF, so RDN loads gate_n only above 30 MHz} 440 1540 0 0 0.2 0.2 {}
