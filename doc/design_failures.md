@@ -140,7 +140,7 @@ The larger gm1 moves the offset loop's crossover f_x to 3.32 kHz at tt, 3.17 kHz
 
 ## ac bench composite sweep at tt and 2.4 V
 
-With main_amp's gain at 134 dB the composite loop gain reaches 240 dB at 1 mHz. At tt and 2.4 V input the bench's first sweep (1 mHz to 100 MHz through 1e15 H and 1e6 F) jumps by up to 100 dB between neighbouring points. It printed ugb_mhz 4.68, pm_deg 770.8 and fx_khz 123.3 on bde3ae9. The 200-points-a-decade sweep of the same run is smooth and gives 5.89 MHz and 68.1 deg. A copy of the deck with KLU ran smooth and read 5.89 MHz, 68.1 deg and 3.37 kHz, and one with 1e12 H and 1e3 F agreed with it on the earlier sizes. The old cell shows two such jumps of 9 dB at the same point. The loop break is now 1e12 H and 1e3 F, which leaves the measured ratio across the amplifier's terminals unchanged, and with cor_ota's f_x restored the first sweep at tt and 2.4 V reads 5.86 MHz, 68.2 deg and 6.19 kHz (commit ffe7d92), in line with the 200-points-a-decade sweep.
+With main_amp's gain at 134 dB the composite loop gain reaches 240 dB at 1 mHz. At tt and 2.4 V input the bench's first sweep (1 mHz to 100 MHz through 1e15 H and 1e6 F) jumps by up to 100 dB between neighbouring points. It printed ugb_mhz 4.68, pm_deg 770.8 and fx_khz 123.3 on bde3ae9. The 200-points-a-decade sweep of the same run is smooth and gives 5.89 MHz and 68.1 deg. A copy of the deck with KLU ran smooth and read 5.89 MHz, 68.1 deg and 3.37 kHz, and one with 1e12 H and 1e3 F agreed with it on the earlier sizes. The old cell shows two such jumps of 9 dB at the same point. A first fix with 1e12 H and 1e3 F read clean at the three corners on commit ffe7d92, but it leaves the loop closed through the break below about 10 mHz, where the ratio rests on the difference of two nearly equal voltages, and with KLU that deck read 24 to 31 MHz and phases beyond 360 deg. The bench now keeps 1e15 H and 1e6 F and runs on KLU, and at tt, ss_cold, ff_hot and ff at 3.0 V, each at 1.3, 1.8 and 2.4 V input, its first sweep agrees with the 200-points-a-decade sweep within 0.01 MHz and 0.02 deg (commit 1b18e82).
 
 ## chop_ota input pair offset and white noise
 
@@ -162,3 +162,7 @@ Three other cuts were not made:
 - A shorter offset run. Sample 1 still moved by 0.08 uV a period at 250 us, and a 200 us run would end on the period mean at 191.26 us, 3.25 uV against 4.33 uV.
 - A start nearer the settled state for the offset bench. The settled integrator outputs differ from sample to sample, and d_cosim allows the deck no analysis besides the transient. Its operating point, with the integrator left free, would null the offset of a chopped OTA (about 10 mV) instead of the main amplifier's.
 - Fewer saved nodes. The buffer run saves five vectors, and their output is a small part of the time.
+
+## Macro operating point failed with the snubber's resistor on gate_n
+
+After main_amp's snubber and the new cor_ota and chop_ota were joined, the operating point of the macro failed at some points with "Transient op failed, timestep too small", every node at nan: the settle bench at ss_cold, the ac bench at tt and 2.4 V and at ss_cold at every input common mode, and the crossing of ff and 3.0 V at 1.3 V. Taking RDN and CDN out of the netlist made the failing point at tt converge. RDN sat between gate_n and damp_n, a node that only RDN holds at DC, and with RDN placed on the vss side of CDN (the same series RC) every point converged on KLU. The default solver still failed at ss_cold, so the frozen benches that run .ac or a transient (ac, step, cmfb) now use KLU, as the buffer run and the powerup macro deck do, and all four frozen benches give the operating point a first guess with .nodeset on the integrator's inputs and outputs. The noise bench keeps the default solver, because KLU breaks .noise, and converges at tt, where its row is taken.
