@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from lemfill.periods import MeasureError
+from lemfill.periods import MeasureError, report
 
 
 # INPUT
@@ -87,14 +87,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="phase and gain margin over the whole loop-gain curve")
     parser.add_argument("loop", help="wrdata file of the complex loop gain")
     args = parser.parse_args(argv)
-    try:
-        figures = margins(*read_loop(args.loop))
-    except MeasureError as error:
-        print(f"loop: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("loop", lambda: margins(*read_loop(args.loop)))
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from lemfill.periods import MeasureError
+from lemfill.periods import MeasureError, report
 
 FREQUENCY = 10e3
 FLICKER_SOURCES = ("flicker", "1/f", "1overf")
@@ -149,14 +149,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="input noise at 10 kHz and its shares by block")
     parser.add_argument("raw", help="ASCII raw file of the noise1 plot")
     args = parser.parse_args(argv)
-    try:
-        figures = measure(args.raw)
-    except MeasureError as error:
-        print(f"noise: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("noise", lambda: measure(args.raw))
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from lemfill.periods import MeasureError, period_means, read_wrdata, rising_edges
+from lemfill.periods import MeasureError, period_means, read_wrdata, report, rising_edges
 
 
 def measure(path, threshold=None):
@@ -29,14 +29,7 @@ def main(argv=None):
     parser.add_argument("waveform")
     parser.add_argument("--threshold", type=float, help="ch1 threshold in volts (default: mid-swing)")
     args = parser.parse_args(argv)
-    try:
-        figures = measure(args.waveform, args.threshold)
-    except MeasureError as error:
-        print(f"offset: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("offset", lambda: measure(args.waveform, args.threshold))
 
 
 if __name__ == "__main__":

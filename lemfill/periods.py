@@ -1,8 +1,22 @@
+import sys
+
 import numpy as np
 
 
 class MeasureError(ValueError):
     pass
+
+
+def report(tool, compute):
+    """Prints each figure of compute() as 'name = value', or the error; returns the exit code."""
+    try:
+        figures = compute()
+    except MeasureError as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 # WAVEFORM INPUT

@@ -4,7 +4,7 @@ import sys
 import numpy as np
 from scipy.signal import find_peaks
 
-from lemfill.periods import MeasureError, read_wrdata
+from lemfill.periods import MeasureError, read_wrdata, report
 
 SETTLE_BAND = 0.01
 LEVEL_WINDOW = 100e-9
@@ -91,16 +91,10 @@ def main(argv=None):
     parser.add_argument("waveform", help="wrdata file of v(out) and v(source)")
     parser.add_argument("--plot", help="PNG of both edges against the source")
     args = parser.parse_args(argv)
-    try:
-        figures = measure(args.waveform)
-    except MeasureError as error:
-        print(f"step: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    if args.plot:
+    status = report("step", lambda: measure(args.waveform))
+    if status == 0 and args.plot:
         plot(args.waveform, args.plot)
-    return 0
+    return status
 
 
 def plot(waveform, path):
