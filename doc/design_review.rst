@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, by reading only, and twice more after it changed. Each finding below keeps its failing case, its severity, the fix taken into the plan and the test or run that covers it. The status column says what was run on the joined macro or its blocks, and gives the command. Every run is a schematic simulation with ``signoff sim signoff/lemfill.toml BENCH``, on commit 6e24cf7 or on d02dbd1, whose circuits are the same, unless the row names another commit. Each record run was made once outside CI.
+The plan was reviewed before design work, by reading only, and twice more after it changed. Each finding below keeps its failing case, its severity, the fix taken into the plan and the test or run that covers it. The status column says what was run on the joined macro or its blocks, and gives the command. Every run is a schematic simulation with ``signoff sim signoff/lemfill.toml BENCH``, on commit 6e24cf7 or on d02dbd1, whose circuits are the same, unless the row names another commit. Rows R22 to R26 and the rows updated with them name commit 1b18e82, whose main_amp, chop_ota and cor_ota were resized. Each record run was made once outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -18,25 +18,25 @@ The plan was reviewed before design work, by reading only, and twice more after 
      - blocks settling, residual, offset
      - 40 pF a side, split-tail cor_ota degenerated to about 5 uS, ±5 mV correction range
      - settle with a 5 mV skew at ss_cold and ff_hot, printing the peak integrator output against its swing; ac prints f_x
-     - met. ``settle --corner ss_cold --at main_skew=5m`` settles in 141.3 us with 0.60 uV left at 250 us, and the integrator's output difference peaks at 0.31 V against the ±0.60 V over which its gain holds at ss_cold (integrator_ac). At ff_hot the same run gives 121.3 us, 0.09 uV and 0.28 V against ±1.10 V. Both runs on d02dbd1
+     - met on commit 1b18e82. ``settle --corner ss_cold,ff_hot --at main_skew=5m`` settles in 171.3 us at ss_cold with 2.62 uV left at 250 us, and the integrator's output difference peaks at 0.32 V against the ±0.60 V over which its gain holds at ss_cold (integrator_ac). At ff_hot the same run gives 121.3 us, 0.10 uV and 0.34 V against ±1.10 V. On commit d02dbd1, with gm1 at 0.34 mS, the same runs gave 141.3 us, 0.60 uV and 0.31 V, and 121.3 us, 0.09 uV and 0.28 V
    * - R2
      - gm1/(2π Cc) = 5 MHz at tt falls to about 4 MHz at ss_cold
      - blocks unity_gain_bandwidth
      - 5.7 MHz at tt, output gm at least 2 mS
      - ac at ss_cold and ff_hot
-     - covered by the ac bench at every corner: 5.16, 4.22 and 6.44 MHz at tt, ss_cold and ff_hot, with 80.4, 81.8 and 77.1 deg (``ac``)
+     - covered by the ac bench at every corner: 5.78, 4.77 and 7.17 MHz at tt, ss_cold and ff_hot, with 68.5, 71.0 and 64.6 deg (``.ci/run`` of commit 1b18e82). gm1 is now 0.62 mS at tt with 8 pF Miller capacitors a side
    * - R3
      - 45 dB of stabilization gain over the main path leaves 21 uV from a 2 mV skew
      - blocks offset_residual
      - at least 70 dB above the main path at DC, f_x ≥ 5 kHz at ss_cold
      - ac prints the gain ratio; settle prints the residual at every corner
-     - met. The ac bench gives 111.2, 111.3 and 110.3 dB of stabilization gain over the main path at tt, ss_cold and ff_hot. Before the chop_ota's common mode was sensed by pairs (commit 513c8e3) it gave 72.7, 75.9 and 69.2 dB, because the resistive sense loaded the OTA's outputs
+     - met. The ac bench gives 115.0, 115.1 and 113.2 dB of stabilization gain over the main path at tt, ss_cold and ff_hot (commit 1b18e82). Before the chop_ota's common mode was sensed by pairs (commit 513c8e3) it gave 72.7, 75.9 and 69.2 dB, because the resistive sense loaded the OTA's outputs
    * - R4
      - sel and sel_b skew of one sign folds at 4 F_CH; a resistive shorting load drifts over corners
      - can block imd_after_trim at ss_cold
      - crossing point set by cross-coupled inverters, skew ≤ 50 ps; replica of the integrator input as shorting load
      - handover step of level_shifter and fill_mux at each corner
-     - covered by the handover block bench (``handover --corner C``): sel against sel_b skew 22, 20 and 30 ps at tt, ss_cold and ff_hot, node step -11.4, -13.6 and -11.2 ps, all within 50 ps
+     - covered by the handover block bench (``handover --corner C``, commit 1b18e82): sel against sel_b skew 22, 17 and 30 ps at tt, ss_cold and ff_hot, node step -7.6, -8.1 and -8.9 ps at its worse edge, all within 50 ps
    * - R5
      - sel toggling on falling edges comes out of reset inverted on half of all resets
      - blocks imd_after_trim
@@ -54,13 +54,13 @@ The plan was reviewed before design work, by reading only, and twice more after 
      - costs margin
      - 11 nV/rtHz budget for the folding sources
      - noise at tt prints each block's share
-     - open. The noise bench gives 48.9 nV/rtHz at 10 kHz at tt, of which main_amp is 43.3 and its flicker 41.1, mostly from the folding sources and sinks, since the offset loop no longer acts at 10 kHz. Three recorded attempts at longer folding devices reached 23.0 nV/rtHz (commit 0fe9eb8), but with them the powerup bench overran its time limit, so they were not kept. The row stands in signoff/pending
+     - met on commit 1b18e82. The noise bench gives 17.7 nV/rtHz at 10 kHz at tt (an estimate from .noise), of which main_amp is 12.4, the chop_ota at its white level 11.1, the input switches 5.7, cor_ota 2.0 and the integrator 1.4. The folding sources are 160/8 and the sinks 30/6 behind a 320/6 pair at gm1 0.62 mS. The attempts before are in doc/design_failures.md
    * - R8
      - each handover charges the integrator's own offset onto the OTA node
      - costs margin
      - term added to the offset budget, C_node ≤ 150 fF
      - offset with the integrator pair's delvto at ±5 mV: the residual moves by no more than 4 uV
-     - met. ``offset --corner tt --samples 0 --at integrator_skew=5m,-5m`` gives -2.86 and +2.87 uV against 0.003 uV without skew. The first run of this record moved the offset by 230 uV, which found the chop_ota's resistive common-mode sense (doc/design_failures.md)
+     - met. ``offset --corner tt --samples 0 --at integrator_skew=5m,-5m`` gives -1.18 and +1.18 uV on commit 1b18e82, against 0.04 to 1.03 uV over the mismatch samples (on 6e24cf7 it gave -2.86 and +2.87 uV). The first run of this record moved the offset by 230 uV, which found the chop_ota's resistive common-mode sense (doc/design_failures.md)
    * - R9
      - a 1.2 V lower input limit does not fit the main pair
      - pin table
@@ -84,13 +84,13 @@ The plan was reviewed before design work, by reading only, and twice more after 
      - can block imd_after_trim alone
      - C_swap ≤ 40 fF a channel, IMD budget -103 dBc with both terms, the model carries the source and the charge
      - input charge of chopper plus chop_ota at 1.37, 1.8 and 2.23 V, every corner
-     - measured: the input_charge block bench gives a worst C_swap of 6.4, 7.8 and 7.2 fF at tt, ss_cold and ff_hot (a 38.3 fF cap_cmim in the same chopper reads 39.1 fF at tt), before any wiring is drawn, on commit 89e2f22. The model's part is not built yet and stands in signoff/pending
+     - measured: the input_charge block bench gives a worst C_swap of 20.0, 20.1 and 20.7 fF at tt, ss_cold and ff_hot with the enlarged chop_ota pair (commit 1b18e82; 6.4, 7.8 and 7.2 fF with the old pair), and a 38.3 fF cap_cmim in the same chopper reads 39.1 fF at tt, before any wiring is drawn. The model's part is not built yet and stands in signoff/pending
    * - R13
      - a small replica load makes the handover step far larger than 50 ps
      - blocks imd_after_trim
      - the replica is a full-size copy of the integrator's input pair at its current
      - handover step with signal current flowing, every corner
-     - covered: with 4.0 to 4.2 uA of signal current the handover bench gives -11.4, -13.6 and -11.2 ps at tt, ss_cold and ff_hot
+     - covered: with 3.5 to 4.4 uA of signal current the handover bench gives -7.6, -8.1 and -8.9 ps at tt, ss_cold and ff_hot (commit 1b18e82)
    * - R14
      - the 0.3 Vrms tone on 1.8 V swings below the planned input range
      - can hide distortion behind a passing model row
@@ -108,19 +108,19 @@ The plan was reviewed before design work, by reading only, and twice more after 
      - can hide a start-up failure
      - start-up figure is the worst of a 1 us ramp of the macro, a 1 ms ramp of the bias and a forced zero-current state
      - powerup, and the start-up fault must fail it
-     - covered: ``powerup`` gives 0.57, 0.52 and 0.56 us at tt, ss_cold and ff_hot, each the forced-zero start. With the start-up branch cut (tests/faults/bias_startup_open.patch) the forced-zero start never happens, t_start_us reads 1038 us at all three corners, and the fault entry in signoff/lemfill.toml catches it
+     - covered: ``powerup`` gives 0.57, 0.52 and 0.56 us at tt, ss_cold and ff_hot, each the forced-zero start (``.ci/run`` of commit 1b18e82). With the start-up branch cut (tests/faults/bias_startup_open.patch) the forced-zero start never happens, t_start_us reads 1038 us at all three corners, and the fault entry in signoff/lemfill.toml catches it
    * - R17
      - the plan's correction OTA was not telescopic
      - misses the specification's topology
      - NMOS cascodes on the degenerated pair, drains into cor_p and cor_n
      - ac prints the main path's gain with cor_ota attached
-     - covered: the ac bench's main_gain_db, with cor_ota on the folding nodes, is 104.0, 109.0 and 81.5 dB at tt, ss_cold and ff_hot
+     - covered: the ac bench's main_gain_db, with cor_ota on the folding nodes, is 143.4, 146.9 and 129.6 dB at tt, ss_cold and ff_hot (commit 1b18e82)
    * - R18
      - a short across the demodulated outputs drains the integrator at every hand-away
      - blocks imd_after_trim
      - the short sits across the replica's inputs, beyond on_b
      - handover step toggles the short and prints the charge lost per handover
-     - covered: the handover bench's loss through the short is -0.55, -1.84 and -0.10 ps at tt, ss_cold and ff_hot. No case with a known loss was run, so the bench is not shown to detect one
+     - open at ss_cold. The handover bench's loss through the short is -0.56 and -0.11 ps at tt and ff_hot, and 24.0 ps at ss_cold (commit 1b18e82; -1.84 ps before the chop_ota was resized). The bench takes the loss as the difference of two transients, and at ss_cold their starting points now differ by 9 mV of the OTA's output common mode, which settles through the integrator and reads as charge, so the figure there does not show the loss alone (doc/design_failures.md). No case with a known loss was run, so the bench is not shown to detect one. The item stands in signoff/pending
    * - R19
      - no register on one clock edge can make the short phase
      - blocks imd_after_trim or fails the slot table
@@ -132,10 +132,117 @@ The plan was reviewed before design work, by reading only, and twice more after 
      - costs settling margin
      - rppd degeneration, f_x near 6 kHz at tt
      - ac prints f_x at every corner; settle and offset at ss_cold
-     - covered: the ac bench gives f_x = 6.36, 6.06 and 7.30 kHz at tt, ss_cold and ff_hot
+     - covered: the ac bench gives f_x = 5.98, 5.06 and 7.25 kHz at tt, ss_cold and ff_hot at 1.8 V, and 4.94 kHz at ss_cold and 1.3 V (commit 1b18e82), after cor_ota's degeneration was shortened to 4 x 75 um for the larger gm1. At ss_cold and 1.3 V f_x is 1 % under the 5 kHz of the plan
    * - R21
      - the replicas' own offset is missing from the handover-offset term
      - costs margin
      - offset budget 12.5 uV with the replicas counted
      - the R8 run with one replica pair's delvto at ±5 mV
-     - met. ``offset --corner tt --samples 0 --at replica_skew=5m,-5m`` gives +0.31 and -0.31 uV against 0.003 uV without skew
+     - met. ``offset --corner tt --samples 0 --at replica_skew=5m,-5m`` gives +0.30 and -0.30 uV on commit 1b18e82, against 0.003 uV without skew on 6e24cf7
+   * - R22
+     - main_amp's output-branch cascodes run out of headroom at ff_hot
+     - costs the main path's gain at ff_hot
+     - output devices at L = 1 um, whose VSG of about 1.0 V and VGS of 0.9 V give the folding sources, sinks and cascodes their headroom, with cascodes two and three times wider
+     - the ac bench's main_gain_db at every corner and at 1.3 V and 2.4 V input
+     - met on commit 1b18e82. ``ac --corner tt,ss_cold,ff_hot --at input_cm=1.3,1.8,2.4`` gives main_gain_db of 142.6, 143.4 and 141.9 dB at tt, 146.3, 146.9 and 144.9 dB at ss_cold, and 128.0, 129.6 and 128.7 dB at ff_hot (1.3, 1.8 and 2.4 V). main_amp_ac alone gives 129.5, 131.5 and 123.7 dB at tt, ss_cold and ff_hot on commit bde3ae9
+   * - R23
+     - main_amp's tail leaves saturation at the bottom of the input range
+     - costs the bandwidth row's margin at ss_cold
+     - a 120 uA tail of 48/2 at 2.5 uA/um, 0.14 V over its Vdsat at 1.3 V input
+     - ac with input_cm = 1.3 V and 2.4 V at every corner
+     - met on commit 1b18e82 in the same run. The unity-gain frequency is 5.66, 5.78 and 5.86 MHz at tt, 4.66, 4.77 and 4.85 MHz at ss_cold and 7.04, 7.17 and 7.25 MHz at ff_hot, with phase margins from 64.3 deg (ff_hot, 2.4 V) to 71.4 deg (ss_cold, 1.3 V). The least, 4.66 MHz at ss_cold and 1.3 V, holds the 4.6 MHz aimed at for the drawn channel
+   * - R24
+     - the chopped OTA's 1 um2 input pair makes the output ripple five times the plan's
+     - costs the datasheet's ripple
+     - a pair of 7.5/1.2 with two fingers (9 um2 a side, nine times the area) at W/L 6.25, so that gm stays near 100 uS
+     - the offset bench's ripple over the eight samples
+     - improved, short of its aim. The ``.ci/run`` of commit 1b18e82 reads ripple_uv of 0.52 to 1.28 mV from peak to peak over the eight offset samples, against 0.9 to 2.9 mV with the old pair and the 1 mV aimed at. A DC Monte Carlo of the chop_ota alone (200 fixed-seed samples at tt) gives an input offset sigma of 3.3 mV against 10.9 mV before. c_swap in input_charge is 20.0, 20.1 and 20.7 fF at worst at tt, ss_cold and ff_hot (commit 3cc77c8), within 40 fF. The worst sample keeps part of its ripple from sources other than the pair, as R6 found 0.5 mV of ripple without any mismatch
+   * - R25
+     - CI over the 30-minute aim before the drawn channel and the model
+     - costs the specification's CI aim
+     - the long transients at ngspice's default trtol (XSPICE devices lower it to 1 unless xtrtol is set), a 100 ns maximum step between clock edges, KLU, and a power-up macro run of 43 us
+     - CPU minutes of every bench and the wall time of the whole of CI
+     - measured, short of its aim. The ``.ci/run`` of commit 1b18e82 took 28.6 minutes on 8 cores and 164 CPU minutes, against the 25 minutes and 150 CPU minutes aimed at, on a machine where the old settle run at tt took 21.6 CPU minutes. On that machine each settle or offset run now takes 11.2 to 12.9 CPU minutes and each powerup run about 4, against 21.6 to 32.5 and 6 to 8.4 before. The README gives each bench's CPU minutes
+   * - R26
+     - the buffer's loop gain rises again near 80 MHz, which the first 0 dB crossing does not show
+     - blocks every transient row and the noise fix
+     - a snubber of 2 kOhm rppd and 2.9 pF cap_cmim from gate_n to vss damps the local loop that the Miller capacitors close around the output stage (doc/design_failures.md); the ac bench prints the gain margin at every -180 deg crossing, the highest point above the crossover and the number of second crossings, held as project rows over the input range
+     - gain_margin and second_crossings in signoff/lemfill.toml; the step bench
+     - met on commit 1b18e82. The gain margin is at least 13.19 dB (tt, 2.4 V) over the three corners and the three input common modes, the loop gain's highest point past the crossover is -13.0 dB or lower, and no point rises back through 0 dB (``ac --corner tt,ss_cold,ff_hot --at input_cm=1.3,1.8,2.4``). Before, the peak was -4.9 dB at 84 MHz at tt. ``step --corner C`` gives a 20 mV step with 1.84, 0.70 and 4.25 % of overshoot at tt, ss_cold and ff_hot, settling to 1 % in 107, 85 and 93 ns, with a single peak in the edge's slope (five on the old cell, from the resonance). The powerup bench ran to its end with the new cells
+
+Crossings
+---------
+
+The sign-off corners pair slow transistors with the low supply and cold, fast ones with the high supply and hot, and the passives with the transistors. We ran each block's shortest bench and the macro's ac, cmfb and step once outside CI at four crossings that they skip, on commit 1b18e82 (schematic): ff at 85 C and 3.0 V, ss at -40 C and 3.6 V, ss at -40 C and 3.0 V with rppd and cap_cmim at their low extreme (res and cap bcs), and ff at 85 C and 3.6 V with them at their high extreme (res and cap wcs). The corners are in benches/records/crossings.toml, and ``make crossings`` runs the block benches and ac there. Every block kept working, and no row of the specification was missed at any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 19 19 20 20
+
+   * - Figure
+     - ff, 3.0 V
+     - ss, 3.6 V
+     - ss, rppd low
+     - ff, rppd high
+   * - ac: unity-gain frequency at 1.3, 1.8 and 2.4 V (MHz)
+     - 6.98, 7.10, 7.17
+     - 4.72, 4.82, 4.90
+     - 6.87, 7.01, 7.10
+     - 4.73, 4.82, 4.89
+   * - ac: phase margin, least over the three (deg)
+     - 64.1
+     - 71.0
+     - 65.9
+     - 69.9
+   * - ac: gain margin, least over the three (dB), second crossings
+     - 13.78, 0
+     - 13.38, 0
+     - 13.28, 0
+     - 13.40, 0
+   * - ac: main path's gain, least (dB); f_x at 1.3 and 1.8 V (kHz)
+     - 119.9; 7.13, 7.20
+     - 147.4; 4.95, 5.08
+     - 143.3; 7.33, 7.52
+     - 135.5; 4.80, 4.86
+   * - bias_start: start-up after 90 % (us), supply of seven outputs (uA)
+     - 0, 105.5
+     - 0.24, 60.3
+     - 0.17, 81.4
+     - 0.21, 76.4
+   * - main_amp_ac: gain (dB), unity-gain frequency (MHz), phase and gain margin
+     - 123.7, 6.17, 65.4 deg, 16.4 dB
+     - 131.4, 5.86, 70.1 deg, 16.1 dB
+     - 132.1, 7.11, 65.9 deg, 16.3 dB
+     - 123.6, 5.09, 69.5 deg, 16.5 dB
+   * - integrator_ac: gain (dB), swing (± V), CMFB margin (deg)
+     - 81.3, 0.60, 60.9
+     - 81.4, 0.65, 69.2
+     - 81.3, 0.50, 63.3
+     - 81.8, 1.15, 67.2
+   * - cor_ota_dc: gm_cor (uS), each tail (uA), f_x at gm_ota = 100 uS (kHz)
+     - 10.48, 8.70, 5.97
+     - 8.72, 4.88, 6.14
+     - 10.65, 6.68, 6.19
+     - 8.54, 6.25, 5.96
+   * - channel_gm: gm (uS), free output common mode (V), CMFB margins (deg)
+     - 108.0, 1.474, 74.2 and 66.4
+     - 90.7, 1.740, 73.1 and 62.6
+     - 108.5, 1.558, 73.4 and 63.9
+     - 89.7, 1.631, 74.5 and 64.5
+   * - level_shifter: skew (ps), delay (ns); phases: slots off the table
+     - 11, 1.32; 0
+     - 15, 1.07; 0
+     - 15, 2.06; 0
+     - 18, 1.07; 0
+   * - cmfb: worst margin (deg)
+     - 66.3
+     - 62.6
+     - 63.8
+     - 64.5
+   * - step: overshoot (%), settling to 1 % (ns), slope peaks
+     - 4.47, 94, 1
+     - 0.62, 85, 1
+     - 3.13, 93, 1
+     - 1.12, 115, 1
+
+Two figures sit at the edge of the plan without missing a row. f_x falls to 4.80 kHz with rppd at its high extreme under fast transistors, and to 4.95 kHz at ss and 3.6 V at 1.3 V input, against the 5 kHz that the plan keeps at ss_cold, because gm1 follows the bias's rppd while gm_cor follows cor_ota's. The settling row is taken at tt, where f_x is 5.98 kHz. The integrator's swing within 3 dB of its gain narrows to ±0.50 V with rppd low under slow transistors, against the 0.32 V that a 5 mV correction took at ss_cold in the R1 record.
