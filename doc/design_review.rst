@@ -173,7 +173,7 @@ The plan was reviewed before design work, by reading only, and twice more after 
 Crossings
 ---------
 
-The sign-off corners pair slow transistors with the low supply and cold, fast ones with the high supply and hot, and the passives with the transistors. We ran each block's shortest bench and the macro's ac, cmfb and step once outside CI at four crossings that they skip, on commit 1b18e82 (schematic): ff at 85 C and 3.0 V, ss at -40 C and 3.6 V, ss at -40 C and 3.0 V with rppd and cap_cmim at their low extreme (res and cap bcs), and ff at 85 C and 3.6 V with them at their high extreme (res and cap wcs). The corners are in benches/records/crossings.toml, and ``make crossings`` runs the block benches and ac there. Every block kept working, and no row of the specification was missed at any of them.
+The sign-off corners pair slow transistors with the low supply and cold, fast ones with the high supply and hot, and the passives with the transistors. We ran each block's shortest bench and the macro's ac, cmfb and step once outside CI at four crossings that they skip, on commit 1b18e82 (schematic): ff at 85 C and 3.0 V, ss at -40 C and 3.6 V, ss at -40 C and 3.0 V with rppd and cap_cmim at their low extreme (res and cap bcs), and ff at 85 C and 3.6 V with them at their high extreme (res and cap wcs). The corners are in benches/records/crossings.toml, and ``make crossings`` runs the block benches and ac there. Every block kept working, and the rows that these benches judge (the ac rows, the gain-margin rows and cmfb_phase_margin) were met at each of them. The settle, offset, noise and powerup benches were not run there.
 
 .. list-table::
    :header-rows: 1
