@@ -503,10 +503,10 @@ ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 820 2670 0 0 {name=l161 sig_type=std_logic lab=cmd}
-C {devices/lab_pin.sym} 780 2700 0 0 {name=l162 sig_type=std_logic lab=out_n}
-C {devices/lab_pin.sym} 820 2730 0 0 {name=l163 sig_type=std_logic lab=ctail_n}
-C {devices/lab_pin.sym} 820 2700 0 0 {name=l164 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 2670 0 0 {name=l177 sig_type=std_logic lab=cmd}
+C {devices/lab_pin.sym} 780 2700 0 0 {name=l178 sig_type=std_logic lab=out_n}
+C {devices/lab_pin.sym} 820 2730 0 0 {name=l179 sig_type=std_logic lab=ctail_n}
+C {devices/lab_pin.sym} 820 2700 0 0 {name=l180 sig_type=std_logic lab=vss}
 T {senses out_n, a pair sense puts no DC load across the outputs} 840 2740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2700 0 0 {name=MC4
 w=1e-6

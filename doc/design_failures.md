@@ -165,4 +165,4 @@ Three other cuts were not made:
 
 ## Macro operating point failed with the snubber's resistor on gate_n
 
-After main_amp's snubber and the new cor_ota and chop_ota were joined, the operating point of the macro failed at some points with "Transient op failed, timestep too small", every node at nan: the settle bench at ss_cold, the ac bench at tt and 2.4 V and at ss_cold at every input common mode, and the crossing of ff and 3.0 V at 1.3 V. Taking RDN and CDN out of the netlist made the failing point at tt converge. RDN sat between gate_n and damp_n, a node that only RDN holds at DC, and with RDN placed on the vss side of CDN (the same series RC) every point converged on KLU. The default solver still failed at ss_cold, so the frozen benches that run .ac or a transient (ac, step, cmfb) now use KLU, as the buffer run and the powerup macro deck do, and all four frozen benches give the operating point a first guess with .nodeset on the integrator's inputs and outputs. The noise bench keeps the default solver, because KLU breaks .noise, and converges at tt, where its row is taken.
+After main_amp's snubber and the new cor_ota and chop_ota were joined, the operating point of the macro failed at some points with "Transient op failed, timestep too small", every node at nan: the settle bench at ss_cold, the ac bench at tt and 2.4 V and at ss_cold at every input common mode, and the crossing of ff and 3.0 V at 1.3 V. Taking RDN and CDN out of the netlist made the failing point at tt converge. RDN sat between gate_n and damp_n, a node that only RDN holds at DC, and with RDN placed on the vss side of CDN (the same series RC) every point converged on KLU. The default solver still failed at ss_cold, so the frozen benches that run .ac or a transient (ac, step, cmfb) now use KLU, as the buffer run and the powerup macro deck do, and all four frozen benches give the operating point a first guess with .nodeset on the integrator's inputs and outputs. The noise bench keeps the default solver, because KLU breaks .noise, and converges at tt, where its row is taken. The settle bench's operating point at ss_cold, with the integrator held by .ic, converged once the buffer run used KLU and not before.
