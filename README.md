@@ -77,7 +77,7 @@ The phase generator passes its Icarus bench (`make test-rtl`: 2104 checks passed
 
 ## CI time
 
-The `.ci/run` of commit 1b18e82 took 28.6 minutes on 8 cores and 164 CPU minutes (1717 s of wall time, 9833 s of user and system time). This misses the 25 minutes and 150 CPU minutes that we aimed at, on a machine that ran the old benches of commit fb357c8 about 1.6 to 2 times slower than the machine of the earlier runs (21.6 CPU minutes for settle at tt against 11 to 16 for a long run then). Its eight offset samples and three settle runs take 11.2 to 12.9 CPU minutes each (ngspice's transient analysis time), about 25,000 accepted time points a run, and they come in two waves on 8 cores. A powerup run takes about 4 CPU minutes, of which the macro deck is 3.8, and the fault check repeats it at all three corners (190 s of wall time). ac, noise and cmfb take under a minute each, and ac runs 12 times (three corners, and the three input common modes of the gain-margin rows).
+The `.ci/run` of commit 1b18e82 took 28.6 minutes on 8 cores and 164 CPU minutes (1717 s of wall time, 9833 s of user and system time). A second `.ci/run` in a fresh clone, of commit 6befe0b, whose benches and cells are those of 1b18e82 with the figure scripts' printing shared, took 27.3 minutes and 157 CPU minutes (1638 s, 9394 s), ended SIGNOFF OPEN as well and printed the same figures. This misses the 25 minutes and 150 CPU minutes that we aimed at, on a machine that ran the old benches of commit fb357c8 about 1.6 to 2 times slower than the machine of the earlier runs (21.6 CPU minutes for settle at tt against 11 to 16 for a long run then). Its eight offset samples and three settle runs take 11.2 to 12.9 CPU minutes each (ngspice's transient analysis time), about 25,000 accepted time points a run, and they come in two waves on 8 cores. A powerup run takes about 4 CPU minutes, of which the macro deck is 3.8, and the fault check repeats it at all three corners (190 s of wall time). ac, noise and cmfb take under a minute each, and ac runs 12 times (three corners, and the three input common modes of the gain-margin rows).
 
 On the same machine the long runs of fb357c8 took 21.6 CPU minutes (settle at tt) and 32.5 CPU minutes (settle at ss_cold, over its old 30-minute limit), with a 10 ns maximum step and trtol at 1. The cuts (xtrtol=7, the 100 ns maximum step, KLU and the shorter power-up macro run) take each settle or offset run to about half its time and each powerup run to about 0.4 of it, and move no figure by more than 0.01 uV (period means) or 2 % (powerup), as recorded in doc/design_failures.md.
 
