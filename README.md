@@ -71,7 +71,7 @@ The fault tests/faults/bias_startup_open.patch leaves the bias's start-up branch
 
 The phase generator passes its Icarus bench (`make test-rtl`: 2104 checks passed, 0 failed, no unknown output after reset), which releases reset in both clock phases and 1 ns either side of each edge and checks ch1, ch2, sel, short1 and short2 in every slot. The two stretch rows gate nothing.
 
-![Period-mean offset of the settle bench at tt](doc/settle_tt.png)
+![Period-mean offset of the settle bench at tt, from the settle run at tt of the CI of commit 6befe0b, drawn by lemfill.settle as make sim does](doc/settle_tt.png)
 
 ![A 20 mV step of the buffer at tt, from make step-plot](doc/step_tt.png)
 
