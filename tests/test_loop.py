@@ -10,11 +10,6 @@ def write_loop(path, loop, frequency=FREQUENCY):
     np.savetxt(path, np.column_stack([frequency, loop.real, loop.imag]))
 
 
-def figures(capsys):
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
-
-
 def three_poles(frequency, gain=4.0, pole=1e6):
     return gain / (1 + 1j * frequency / pole) ** 3
 
@@ -24,12 +19,12 @@ def integrator_and_resonance(frequency, unity=5e6, centre=80e6, quality=8.0):
     return unity / (1j * frequency) / (1 + s / quality + s * s)
 
 
-def test_three_equal_poles(tmp_path, capsys):
+def test_three_equal_poles(tmp_path, figures):
     # K/(1 + s/p)^3 with K = 4: -180 deg at sqrt(3) p, where the gain is K/8
     path = tmp_path / "loop.txt"
     write_loop(path, three_poles(FREQUENCY))
     assert main([str(path)]) == 0
-    found = figures(capsys)
+    found = figures()
     assert abs(found["gm_db"] - 20 * np.log10(2)) < 0.05
     assert abs(found["gm_mhz"] / np.sqrt(3) - 1) < 0.01
     unity = np.sqrt(4 ** (2 / 3) - 1)
@@ -38,12 +33,12 @@ def test_three_equal_poles(tmp_path, capsys):
     assert found["second_crossings"] == 0
 
 
-def test_resonance_past_the_crossover(tmp_path, capsys):
+def test_resonance_past_the_crossover(tmp_path, figures):
     # The resonance puts -180 deg exactly at its centre, where the gain is Q f_u / f_0
     path = tmp_path / "loop.txt"
     write_loop(path, integrator_and_resonance(FREQUENCY))
     assert main([str(path)]) == 0
-    found = figures(capsys)
+    found = figures()
     expected = -20 * np.log10(8.0 * 5e6 / 80e6)
     assert abs(found["gm_db"] - expected) < 0.1
     assert abs(found["gm_mhz"] / 80 - 1) < 0.01
@@ -54,13 +49,13 @@ def test_resonance_past_the_crossover(tmp_path, capsys):
     assert found["second_crossings"] == 0
 
 
-def test_second_crossing_is_counted(tmp_path, capsys):
+def test_second_crossing_is_counted(tmp_path, figures):
     # A Q of 40 is narrower than 200 points a decade can follow
     fine = np.logspace(6, 9, 30001)
     path = tmp_path / "loop.txt"
     write_loop(path, integrator_and_resonance(fine, quality=40.0), fine)
     assert main([str(path)]) == 0
-    found = figures(capsys)
+    found = figures()
     assert found["second_crossings"] == 1
     assert abs(found["gm_db"] + 20 * np.log10(40.0 * 5e6 / 80e6)) < 0.1
 
@@ -80,12 +75,12 @@ def shaped_loop(first_db, second_db):
 
 
 @pytest.mark.parametrize("first_db, second_db, worse", [(-6.0, -14.0, 0), (-14.0, -6.0, 1)])
-def test_worse_crossing_wins_in_either_order(tmp_path, capsys, first_db, second_db, worse):
+def test_worse_crossing_wins_in_either_order(tmp_path, first_db, second_db, worse, figures):
     loop, crossings = shaped_loop(first_db, second_db)
     path = tmp_path / "loop.txt"
     write_loop(path, loop)
     assert main([str(path)]) == 0
-    found = figures(capsys)
+    found = figures()
     assert abs(found["gm_mhz"] / crossings[worse] - 1) < 0.02
     assert abs(found["gm_db"] - 6.0) < 0.5
     assert abs(found["peak_mhz"] / crossings[worse] - 1) < 0.02

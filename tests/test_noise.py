@@ -40,16 +40,11 @@ def write_raw(path, rppd=3e-9):
     path.write_text("\n".join(lines) + "\n")
 
 
-def figures(capsys):
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
-
-
-def test_shares_and_white_level(tmp_path, capsys):
+def test_shares_and_white_level(tmp_path, figures):
     path = tmp_path / "noise.raw"
     write_raw(path)
     assert main([str(path)]) == 0
-    found = figures(capsys)
+    found = figures()
     assert abs(found["share_main_nv"] - 5.0) < 1e-4
     assert abs(found["share_chop_ota_nv"] - 5.0) < 1e-4
     assert abs(found["chop_ota_flicker_nv"] - 25.0) < 1e-4

@@ -39,16 +39,11 @@ def write_case(path, rise=first_order, fall=first_order, sign=1, seed=3):
     np.savetxt(path, np.column_stack([time, out, time, source]))
 
 
-def figures(capsys):
-    return {name: float(value) for name, value in
-            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
-
-
-def test_clean_first_order_edge(tmp_path, capsys):
+def test_clean_first_order_edge(tmp_path, figures):
     path = tmp_path / "step.txt"
     write_case(path)
     assert main([str(path)]) == 0
-    found = figures(capsys)
+    found = figures()
     # Within 1 % after tau ln(100) = 92 ns from its start, which is 0.5 ns before the source's middle
     assert abs(found["settle_ns"] - (20 * np.log(100) - 0.5)) < 1
     assert found["overshoot_pct"] < 0.1
@@ -56,22 +51,22 @@ def test_clean_first_order_edge(tmp_path, capsys):
     assert abs(found["step_gain"] - 1) < 1e-3
 
 
-def test_underdamped_edge(tmp_path, capsys):
+def test_underdamped_edge(tmp_path, figures):
     path = tmp_path / "step.txt"
     write_case(path, rise=second_order, fall=second_order)
     assert main([str(path)]) == 0
-    found = figures(capsys)
+    found = figures()
     expected = 100 * np.exp(-np.pi * 0.3 / np.sqrt(1 - 0.3 ** 2))
     assert abs(found["overshoot_pct"] - expected) < 0.5
     assert found["slope_peaks"] > 1
 
 
 @pytest.mark.parametrize("rise, fall", [(first_order, staircase), (staircase, first_order)])
-def test_ringing_edge_wins_in_either_order(tmp_path, capsys, rise, fall):
+def test_ringing_edge_wins_in_either_order(tmp_path, rise, fall, figures):
     path = tmp_path / "step.txt"
     write_case(path, rise=rise, fall=fall)
     assert main([str(path)]) == 0
-    found = figures(capsys)
+    found = figures()
     assert found["slope_peaks"] >= 3
     assert found["overshoot_pct"] < 0.5
 
