@@ -30,10 +30,7 @@ Rtrim2 vss trim2 1k
 Rtrim1 vss trim1 1k
 Rtrim0 vss trim0 1k
 
-* OPERATING POINT
-* The DC loop through main_amp, the integrator and cor_ota has some 240 dB of gain, and the
-* operating point failed at some corners without a first guess for the integrator.
-.nodeset v(xdut.hold_p)=1.6 v(xdut.hold_n)=1.6 v(xdut.int_p)=1.6 v(xdut.int_n)=1.6 v(out)={input_cm}
+.include $ROOT/benches/frozen_start.spice
 
 XDUT avdd dvdd vss inp inn out clk rst_n trim3 trim2 trim1 trim0 lemfill
 
