@@ -4,13 +4,16 @@ Lemfill input noise of the unity-gain buffer, phases frozen
 .include $ROOT/spice/phase_gen_frozen.spice
 
 * The figure is an estimate from .noise with the phases held in slot 1, since ngspice has no
-* periodic noise analysis. Chopping moves the chop_ota's flicker noise to F_CH, so
-* lemfill.noise takes channel 1's chop_ota at its white level, the sum of each device's sources
-* other than flicker at 10 kHz, through the path that .noise finds there; every other device
-* counts whole. The channels take turns on the integrator, so their white noise adds up in power
-* to that of one channel held on. en_10k_nv is the amplifier's own noise and leaves out the
-* 4 nV/rtHz of the 1 kOhm source, which en_10k_with_source_nv includes. The default solver
-* stays, because KLU breaks .noise.
+* periodic noise analysis. Chopping multiplies the chop_ota's own noise by a square wave, so 10 kHz
+* receives the sum over odd k of (2/k pi)^2 times its noise at kF_CH - 10 kHz and kF_CH + 10 kHz.
+* White noise comes through unchanged, but flicker whose corner lies near F_CH comes back folded.
+* lemfill.noise therefore takes channel 1's chop_ota without its flicker at 10 kHz and adds each
+* device's flicker at those points for k = 1, 3 and 5, which the linear sweep below holds, taken
+* through the 10 kHz path by the ratio of the device's own channel thermal noise at 10 kHz and at
+* that point. Every other device counts whole. The channels take turns on the integrator, so their
+* noise adds up in power to that of one channel held on. en_10k_nv is the amplifier's own noise and
+* leaves out the 4 nV/rtHz of the 1 kOhm source, which en_10k_with_source_nv includes. The default
+* solver stays, because KLU breaks .noise.
 
 * SUPPLIES
 Vavdd avdd 0 {vdd}
@@ -48,7 +51,8 @@ echo "hold_v = $&hold_v"
 echo "int_cm_v = $&int_cm"
 
 * NOISE
-noise v(out) vcm dec 1 1k 100k 1
+* 10 kHz to 510 kHz in steps of 20 kHz
+noise v(out) vcm lin 26 10k 510k 1
 setplot noise1
 set filetype=ascii
 write noise.raw

@@ -6,10 +6,15 @@ import numpy as np
 from lemfill.periods import MeasureError, report
 
 FREQUENCY = 10e3
+CHOP_FREQUENCY = 100e3
+HARMONICS = (1, 3, 5)
 FLICKER_SOURCES = ("flicker", "1/f", "1overf")
+THERMAL_SOURCES = ("idid", "body thermal noise")
 SWITCH_CELLS = ("xinput", "xoutput", "xmux")
+CHOPPED_CELL = "xota"
 REPLICA_PREFIX = "xmr"
 RPPD_CELLS = ("xbias", "xcorrection")
+BLOCKS = ("main", "chop_ota", "switches", "integrator", "cor_ota", "bias", "other", "source")
 
 
 # RAW FILE
@@ -39,18 +44,24 @@ def read_raw(path):
         raise MeasureError(f"{path}: expected real vectors, found {header.get('Flags')}")
 
     # Names may hold spaces (the r3_cmc sources), so the type is the last field.
-    names = [line.split("\t")[2] for line in lines[start + 1:start + 1 + count]]
+    fields = [line.split("\t") for line in lines[start + 1:start + 1 + count]]
+    if len(fields) != count or any(len(field) < 3 for field in fields):
+        raise MeasureError(f"{path}: garbled list of variables")
+    names = [field[2] for field in fields]
     tokens = " ".join(lines[values_at + 1:]).split()
     if len(tokens) != points * (count + 1):
         raise MeasureError(f"{path}: {len(tokens)} numbers, expected {points * (count + 1)}")
-    table = np.array(tokens, dtype=float).reshape(points, count + 1)[:, 1:]
+    try:
+        table = np.array(tokens, dtype=float).reshape(points, count + 1)[:, 1:]
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
     return names, table
 
 
 # DEVICES AND BLOCKS
 
 def devices(names, row):
-    """Each device's output noise power and its flicker part, from one row of noise1.
+    """Each device's output noise power, its flicker part and its channel thermal part, from one row.
 
     ngspice lists a device's total before its sources, whose names extend the total's
     name; PSP names two sources 'flicker', so sources are taken by place, not by name.
@@ -64,10 +75,22 @@ def devices(names, row):
             source = name[len(device) + 1:]
             if any(word in source for word in FLICKER_SOURCES):
                 found[device][1] += value ** 2
+            elif source in THERMAL_SOURCES:
+                found[device][2] += value ** 2
             continue
         device = name
-        found[device] = [value ** 2, 0.0]
+        found[device] = [value ** 2, 0.0, 0.0]
     return {name[len("onoise_"):]: tuple(powers) for name, powers in found.items()}
+
+
+def _inner(path, cells):
+    """Name of a device inside one of cells, as a subcircuit (xota, xmip) or flattened (xota_xmip)."""
+    for cell in cells:
+        if path[3] == cell and len(path) > 4:
+            return path[4]
+        if path[3].startswith(cell + "_"):
+            return path[3][len(cell) + 1:]
+    return None
 
 
 def block(device):
@@ -75,13 +98,14 @@ def block(device):
     path = device.split(".")
     if len(path) == 1:
         return "source" if device == "rinp" else "other"
-    if len(path) < 3 or path[1] != "xdut":
+    if len(path) < 4 or path[1] != "xdut":
         return "other"
     cell = path[2]
-    if cell == "xchannel1" and len(path) > 4:
-        if path[3] == "xota":
+    if cell == "xchannel1":
+        if _inner(path, (CHOPPED_CELL,)) is not None:
             return "chop_ota"
-        if path[3] in SWITCH_CELLS and not path[4].startswith(REPLICA_PREFIX):
+        inner = _inner(path, SWITCH_CELLS)
+        if inner is not None and not inner.startswith(REPLICA_PREFIX):
             return "switches"
         return "other"
     return {
@@ -97,24 +121,68 @@ def is_rppd(device):
     return len(path) > 3 and path[1] == "xdut" and path[2] in RPPD_CELLS and path[-1] == "nr1"
 
 
+# FOLDING
+
+def fold_points():
+    """Each frequency that chopping folds onto FREQUENCY, with its weight (2/k pi)^2."""
+    points = []
+    for harmonic in HARMONICS:
+        weight = (2 / (harmonic * np.pi)) ** 2
+        points += [(harmonic * CHOP_FREQUENCY - FREQUENCY, weight), (harmonic * CHOP_FREQUENCY + FREQUENCY, weight)]
+    return points
+
+
+def _point(path, frequency, at):
+    index = int(np.argmin(np.abs(frequency - at)))
+    if abs(frequency[index] / at - 1) > 1e-6:
+        raise MeasureError(f"{path}: no point at {at:g} Hz")
+    return index
+
+
+def folded_flicker(path, names, table, frequency, chopped, base):
+    """Output power at FREQUENCY of the chopped devices' flicker folded down from kF_CH +- FREQUENCY.
+
+    A device's flicker at f is taken through the path of FREQUENCY by scaling it with the ratio
+    of its own thermal noise (a MOS channel's, a resistor body's) at FREQUENCY and at f, since
+    both sources sit across the same terminals and the thermal source is white.
+    """
+    folded = 0.0
+    for at, weight in fold_points():
+        found = devices(names, table[_point(path, frequency, at)])
+        for device in chopped:
+            flicker, thermal = found[device][1], found[device][2]
+            reference = base[device][2]
+            if flicker > 0 and (thermal <= 0 or reference <= 0):
+                raise MeasureError(f"{path}: {device} has flicker but no thermal noise at {at:g} Hz")
+            if flicker > 0:
+                folded += weight * flicker * reference / thermal
+    return folded
+
+
 # FIGURES
 
 def measure(path):
     names, table = read_raw(path)
+    if "frequency" not in names:
+        raise MeasureError(f"{path}: no frequency vector")
     frequency = table[:, names.index("frequency")]
-    point = int(np.argmin(np.abs(frequency - FREQUENCY)))
-    if abs(frequency[point] / FREQUENCY - 1) > 1e-6:
-        raise MeasureError(f"{path}: no point at {FREQUENCY:g} Hz")
-    row = table[point]
-    if not np.all(np.isfinite(row)):
-        raise MeasureError(f"{path}: non-finite noise at {FREQUENCY:g} Hz")
+    row = table[_point(path, frequency, FREQUENCY)]
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: non-finite noise")
     inoise = row[names.index("inoise_spectrum")]
     gain = row[names.index("onoise_spectrum")] / inoise
 
-    # Input-referred powers by block, the chop_ota at its white level.
-    shares = dict.fromkeys(("main", "chop_ota", "switches", "integrator", "cor_ota", "bias", "other", "source"), 0.0)
+    base = devices(names, row)
+    chopped = [device for device in base if block(device) == "chop_ota"]
+    if not chopped:
+        raise MeasureError(f"{path}: no device of channel 1's chop_ota")
+    if not any(base[device][1] > 0 for device in chopped):
+        raise MeasureError(f"{path}: channel 1's chop_ota has no flicker noise")
+
+    # Input-referred powers by block, the chop_ota without its flicker at 10 kHz.
+    shares = dict.fromkeys(BLOCKS, 0.0)
     removed = main_flicker = rppd = 0.0
-    for device, (total, flicker) in devices(names, row).items():
+    for device, (total, flicker, _) in base.items():
         total, flicker = total / gain ** 2, flicker / gain ** 2
         name = block(device)
         if name == "chop_ota":
@@ -128,8 +196,11 @@ def measure(path):
             rppd += total
     if rppd <= 0:
         raise MeasureError(f"{path}: the rppd of bias and cor_ota make no noise")
+    white = shares["chop_ota"]
+    folded = folded_flicker(path, names, table, frequency, chopped, base) / gain ** 2
+    shares["chop_ota"] += folded
 
-    with_source = inoise ** 2 - removed
+    with_source = inoise ** 2 - removed + folded
     amplifier = with_source - shares["source"]
     figures = {
         "en_10k_nv": np.sqrt(amplifier) * 1e9,
@@ -139,6 +210,8 @@ def measure(path):
     figures.update({f"share_{name}_nv": np.sqrt(power) * 1e9 for name, power in shares.items()})
     figures["share_rppd_nv"] = np.sqrt(rppd) * 1e9
     figures["main_flicker_nv"] = np.sqrt(main_flicker) * 1e9
+    figures["chop_ota_white_nv"] = np.sqrt(white) * 1e9
+    figures["chop_ota_folded_nv"] = np.sqrt(folded) * 1e9
     figures["chop_ota_flicker_nv"] = np.sqrt(removed) * 1e9
     own = sum(power for name, power in shares.items() if name != "source")
     figures["share_sum_error_pct"] = 100 * (own / amplifier - 1)
@@ -146,7 +219,7 @@ def measure(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="input noise at 10 kHz and its shares by block")
+    parser = argparse.ArgumentParser(description="input noise at 10 kHz with the chopped OTA's folded flicker, and its shares by block")
     parser.add_argument("raw", help="ASCII raw file of the noise1 plot")
     args = parser.parse_args(argv)
     return report("noise", lambda: measure(args.raw))
