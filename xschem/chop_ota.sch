@@ -300,8 +300,8 @@ C {devices/lab_pin.sym} 1180 1200 0 0 {name=l86 sig_type=std_logic lab=tb3}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l87 sig_type=std_logic lab=bit3}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l88 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1500 0 0 {name=MIP
-w=7.5e-6
-l=1.2e-6
+w=8.4e-6
+l=1.34e-6
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -310,10 +310,10 @@ C {devices/lab_pin.sym} 20 1470 0 0 {name=l89 sig_type=std_logic lab=fold_n}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l90 sig_type=std_logic lab=in_p}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l91 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 1500 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {9 um2 a side for 3.3 mV of offset sigma, W/L 6.25 at L 1.2 um for gm/Id 10 at 10 uA} 40 1540 0 0 0.2 0.2 {}
+T {11.3 um2 a side, since its flicker folds back to 10 kHz, at a C_swap near 24 fF, W/L 6.25 for gm/Id 10 at 10 uA} 40 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 1500 0 0 {name=MIN
-w=7.5e-6
-l=1.2e-6
+w=8.4e-6
+l=1.34e-6
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -415,8 +415,8 @@ C {devices/lab_pin.sym} 1180 1800 0 0 {name=l126 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 1220 1830 0 0 {name=l127 sig_type=std_logic lab=sink_n}
 C {devices/lab_pin.sym} 1220 1800 0 0 {name=l128 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1800 0 0 {name=MNS1
-w=2e-6
-l=8e-6
+w=4e-6
+l=16e-6
 ng=4
 m=1
 model=sg13_hv_nmos
@@ -425,10 +425,10 @@ C {devices/lab_pin.sym} 1620 1770 0 0 {name=l129 sig_type=std_logic lab=sink_p}
 C {devices/lab_pin.sym} 1580 1800 0 0 {name=l130 sig_type=std_logic lab=vsink}
 C {devices/lab_pin.sym} 1620 1830 0 0 {name=l131 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 1800 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {9 uA, four units of MNBS, 20 uS against the pair's 99} 1640 1840 0 0 0.2 0.2 {}
+T {9 uA, four units of MNBS, L 16 um for low flicker, 20 uS against the pair's 97} 1640 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1800 0 0 {name=MNS2
-w=2e-6
-l=8e-6
+w=4e-6
+l=16e-6
 ng=4
 m=1
 model=sg13_hv_nmos
@@ -533,8 +533,8 @@ C {devices/lab_pin.sym} 1620 2730 0 0 {name=l171 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 2700 0 0 {name=l172 sig_type=std_logic lab=vss}
 T {4 uA tail of the out_n pair} 1640 2740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 2400 0 0 {name=MNBS
-w=0.5e-6
-l=8e-6
+w=1e-6
+l=16e-6
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -543,4 +543,4 @@ C {devices/lab_pin.sym} 820 2370 0 0 {name=l173 sig_type=std_logic lab=vsink}
 C {devices/lab_pin.sym} 780 2400 0 0 {name=l174 sig_type=std_logic lab=vsink}
 C {devices/lab_pin.sym} 820 2430 0 0 {name=l175 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 2400 0 0 {name=l176 sig_type=std_logic lab=vss}
-T {sink reference, takes the 2 uA of MPB3 at a Vdsat near 0.64 V} 840 2440 0 0 0.2 0.2 {}
+T {sink reference, takes the 2 uA of MPB3 at a Vdsat near 0.64 V, L as the sinks} 840 2440 0 0 0.2 0.2 {}

@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {gm/Id 15, so rppd sets most of 1/gm_cor} 1640 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=RD1
 w=0.5e-6
-l=75e-6
+l=95e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -81,10 +81,10 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=l21 sig_type=std_logic lab=src_p}
 C {devices/lab_pin.sym} 2000 30 0 0 {name=l22 sig_type=std_logic lab=deg1}
-T {38 kOhm, a quarter of the degeneration, sets f_x near 6 kHz with gm1 0.62 mS} 2040 40 0 0 0.2 0.2 {}
+T {48 kOhm, a quarter of the degeneration, sets f_x near 5 kHz with gm1 0.62 mS, low enough for the noise at 10 kHz} 2040 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=RD2
 w=0.5e-6
-l=75e-6
+l=95e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -95,7 +95,7 @@ C {devices/lab_pin.sym} 0 330 0 0 {name=l24 sig_type=std_logic lab=deg2}
 T {one quarter of the degeneration} 40 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=RD3
 w=0.5e-6
-l=75e-6
+l=95e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 400 330 0 0 {name=l26 sig_type=std_logic lab=deg3}
 T {one quarter of the degeneration} 440 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=RD4
 w=0.5e-6
-l=75e-6
+l=95e-6
 model=rppd
 body=vss
 spiceprefix=X
