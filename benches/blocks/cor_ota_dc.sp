@@ -134,12 +134,15 @@ if failed < 1
   meas dc tail_p_margin_minus5 find margin_p when shift_mv=-5
   meas dc tail_n_margin_plus5 find margin_n when shift_mv=5
   meas dc tail_n_margin_minus5 find margin_n when shift_mv=-5
+  let tail_margin_centre = -1
+  meas dc tail_margin_centre find margin_p when vd=0
   * worst over the sweep points inside the range and its two ends
   let inside = vd ge low and vd le high
   let tail_p_margin_v = vecmin(margin_p + 10*(1 - inside))
   let tail_n_margin_v = vecmin(margin_n + 10*(1 - inside))
   let tail_p_margin_v = min(tail_p_margin_v, min(tail_p_margin_plus5, tail_p_margin_minus5))
   let tail_n_margin_v = min(tail_n_margin_v, min(tail_n_margin_plus5, tail_n_margin_minus5))
+  echo "tail_margin_centre_v = $&tail_margin_centre"
   echo "vd_plus5_v = $&vd_plus5"
   echo "vd_minus5_v = $&vd_minus5"
   echo "tail_p_margin_plus5_v = $&tail_p_margin_plus5"
