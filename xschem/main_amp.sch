@@ -380,3 +380,99 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 400 1470 0 0 {name=l119 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 400 1530 0 0 {name=l120 sig_type=std_logic lab=damp_n}
 T {2.9 pF, so RDN loads gate_n only above 30 MHz} 440 1540 0 0 0.2 0.2 {}
+T {WIRE LOADS
+Floorplan estimate of 260 um by 155 um: CCP, CCN and CDN along the bottom edge, the output stage and
+class-AB bias at the bottom right, the input pair (common centroid, four rows) at the top left, MPF1 and
+MPF2 interdigitated at the top centre, the cascodes, sinks and bias column at the right edge. inp, inn,
+cor_p and cor_n leave at the top edge and out at the right. Nets over 50 um get 0.1 fF/um.} 0 1680 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1900 0 0 {name=wire_out
+model=cparasitic
+C=19f
+spiceprefix=X}
+C {devices/lab_pin.sym} 0 1870 0 0 {name=lw1 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 0 1930 0 0 {name=lw2 sig_type=std_logic lab=vss}
+T {190 um: output stage across CCN to CCP, and the pin} 40 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 1900 0 0 {name=wire_cor_n
+model=cparasitic
+C=22f
+spiceprefix=X}
+C {devices/lab_pin.sym} 400 1870 0 0 {name=lw3 sig_type=std_logic lab=cor_n}
+C {devices/lab_pin.sym} 400 1930 0 0 {name=lw4 sig_type=std_logic lab=vss}
+T {220 um: pair drain, MPF2, MPC2, CCP and the pin} 440 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 1900 0 0 {name=wire_cor_p
+model=cparasitic
+C=18f
+spiceprefix=X}
+C {devices/lab_pin.sym} 800 1870 0 0 {name=lw5 sig_type=std_logic lab=cor_p}
+C {devices/lab_pin.sym} 800 1930 0 0 {name=lw6 sig_type=std_logic lab=vss}
+T {180 um: pair drain, MPF1, MPC1 and the pin} 840 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 1900 0 0 {name=wire_vbp
+model=cparasitic
+C=15f
+spiceprefix=X}
+C {devices/lab_pin.sym} 1200 1870 0 0 {name=lw7 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 1200 1930 0 0 {name=lw8 sig_type=std_logic lab=vss}
+T {150 um: MPB1 to the gates of MPF1, MPF2, MPB3 and MPB6} 1240 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 1900 0 0 {name=wire_inp
+model=cparasitic
+C=12f
+spiceprefix=X}
+C {devices/lab_pin.sym} 1600 1870 0 0 {name=lw9 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 1600 1930 0 0 {name=lw10 sig_type=std_logic lab=vss}
+T {120 um: pin and gate straps of the four pair rows} 1640 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 1900 0 0 {name=wire_inn
+model=cparasitic
+C=12f
+spiceprefix=X}
+C {devices/lab_pin.sym} 2000 1870 0 0 {name=lw11 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 2000 1930 0 0 {name=lw12 sig_type=std_logic lab=vss}
+T {120 um: pin and gate straps of the four pair rows} 2040 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 1900 0 0 {name=wire_gate_n
+model=cparasitic
+C=12f
+spiceprefix=X}
+C {devices/lab_pin.sym} 2400 1870 0 0 {name=lw13 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 2400 1930 0 0 {name=lw14 sig_type=std_logic lab=vss}
+T {120 um: MNC2, the class-AB pair, MNO and CDN} 2440 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2200 0 0 {name=wire_ib
+model=cparasitic
+C=12f
+spiceprefix=X}
+C {devices/lab_pin.sym} 0 2170 0 0 {name=lw15 sig_type=std_logic lab=ib}
+C {devices/lab_pin.sym} 0 2230 0 0 {name=lw16 sig_type=std_logic lab=vss}
+T {120 um: pin, bias column and MNT} 40 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 2200 0 0 {name=wire_sink_right
+model=cparasitic
+C=9f
+spiceprefix=X}
+C {devices/lab_pin.sym} 400 2170 0 0 {name=lw17 sig_type=std_logic lab=sink_right}
+C {devices/lab_pin.sym} 400 2230 0 0 {name=lw18 sig_type=std_logic lab=vss}
+T {90 um: MNC2 and MNS2 to CCN} 440 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 2200 0 0 {name=wire_gate_p
+model=cparasitic
+C=9f
+spiceprefix=X}
+C {devices/lab_pin.sym} 800 2170 0 0 {name=lw19 sig_type=std_logic lab=gate_p}
+C {devices/lab_pin.sym} 800 2230 0 0 {name=lw20 sig_type=std_logic lab=vss}
+T {90 um: MPC2, the class-AB pair and MPO} 840 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 2200 0 0 {name=wire_tail
+model=cparasitic
+C=8f
+spiceprefix=X}
+C {devices/lab_pin.sym} 1200 2170 0 0 {name=lw21 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1200 2230 0 0 {name=lw22 sig_type=std_logic lab=vss}
+T {80 um: MNT to the pair's sources} 1240 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 2200 0 0 {name=wire_vcp
+model=cparasitic
+C=6f
+spiceprefix=X}
+C {devices/lab_pin.sym} 1600 2170 0 0 {name=lw23 sig_type=std_logic lab=vcp}
+C {devices/lab_pin.sym} 1600 2230 0 0 {name=lw24 sig_type=std_logic lab=vss}
+T {60 um: MPB2 to MPC1 and MPC2} 1640 2240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 2200 0 0 {name=wire_vcn
+model=cparasitic
+C=6f
+spiceprefix=X}
+C {devices/lab_pin.sym} 2000 2170 0 0 {name=lw25 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 2000 2230 0 0 {name=lw26 sig_type=std_logic lab=vss}
+T {60 um: MNB3 to MNC1 and MNC2} 2040 2240 0 0 0.2 0.2 {}
