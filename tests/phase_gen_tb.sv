@@ -8,11 +8,12 @@ module phase_gen_tb;
 
   logic clk = 1'b0;
   logic rst_n;  // starts at x so the first assertion is a negedge
-  logic ch1, ch2, sel, short1, short2;
+  logic ch1, ch2, on1, off2, short1, short2;
 
   logic [7:0] ch1_table = 8'b11110000;
   logic [7:0] ch2_table = 8'b00111100;
-  logic [7:0] sel_table = 8'b01100110;
+  logic [7:0] on1_table = 8'b01100110;
+  logic [7:0] off2_table = 8'b01100110;
   logic [7:0] short1_table = 8'b00010001;
   logic [7:0] short2_table = 8'b01000100;
 
@@ -24,13 +25,14 @@ module phase_gen_tb;
 
   logic sample_ch1 [EDGES];
   logic sample_ch2 [EDGES];
-  logic sample_sel [EDGES];
+  logic sample_on1 [EDGES];
+  logic sample_off2 [EDGES];
   logic sample_short1 [EDGES];
   logic sample_short2 [EDGES];
   logic sample_rose [EDGES];
 
   phase_gen dut (
-      .clk(clk), .rst_n(rst_n), .ch1(ch1), .ch2(ch2), .sel(sel), .short1(short1), .short2(short2)
+      .clk(clk), .rst_n(rst_n), .ch1(ch1), .ch2(ch2), .on1(on1), .off2(off2), .short1(short1), .short2(short2)
   );
 
   always #(HALF_PERIOD) clk = ~clk;
@@ -44,9 +46,9 @@ module phase_gen_tb;
   endtask
 
   task automatic check_known(input string what);
-    if ((^{ch1, ch2, sel, short1, short2}) === 1'bx) begin
+    if ((^{ch1, ch2, on1, off2, short1, short2}) === 1'bx) begin
       unknown_outputs++;
-      $display("FAIL unknown outputs %s at %0t: %b%b%b%b%b", what, $time, ch1, ch2, sel, short1, short2);
+      $display("FAIL unknown outputs %s at %0t: %b%b%b%b%b%b", what, $time, ch1, ch2, on1, off2, short1, short2);
     end
   endtask
 
@@ -54,6 +56,7 @@ module phase_gen_tb;
   // Offsets count from a rising edge, 1 ns either side of each edge and mid-phase; slot 0 is the first rising edge that sets ch1.
   task automatic run_case(input real offset);
     int first;
+    int first_fall;
     int slot;
     bit previous_ch1;
 
@@ -61,7 +64,7 @@ module phase_gen_tb;
     @(posedge clk);
     #(HALF_PERIOD / 2.0);
     check_known("in reset");
-    check({ch1, ch2, sel, short1, short2} == 5'b00010, "reset state");
+    check({ch1, ch2, on1, off2, short1, short2} == 6'b000110, "reset state: neither channel on");
     @(posedge clk);
     #(offset) rst_n = 1'b1;
 
@@ -71,7 +74,8 @@ module phase_gen_tb;
       check_known("after release");
       sample_ch1[i] = ch1;
       sample_ch2[i] = ch2;
-      sample_sel[i] = sel;
+      sample_on1[i] = on1;
+      sample_off2[i] = off2;
       sample_short1[i] = short1;
       sample_short2[i] = short2;
       sample_rose[i] = clk;
@@ -86,15 +90,24 @@ module phase_gen_tb;
     check(first >= 0 && first <= 8, $sformatf("slot 0 found, offset %0.1f", offset));
     if (first < 0) return;
 
+    // Both selects stay low, holding the integrator, until the first falling edge after the release.
+    first_fall = EDGES;
+    for (int i = EDGES - 1; i >= 0; i--) if (!sample_rose[i]) first_fall = i;
+    for (int i = 0; i < first_fall; i++)
+      check(!sample_on1[i] && sample_off2[i], $sformatf("integrator held after release, offset %0.1f", offset));
+
     for (int i = first; i < EDGES; i++) begin
       slot = (i - first) % 8;
       check(sample_ch1[i] == ch1_table[7 - slot], $sformatf("ch1 slot %0d offset %0.1f", slot, offset));
       check(sample_ch2[i] == ch2_table[7 - slot], $sformatf("ch2 slot %0d offset %0.1f", slot, offset));
-      check(sample_sel[i] == sel_table[7 - slot], $sformatf("sel slot %0d offset %0.1f", slot, offset));
+      if (i >= first_fall) begin
+        check(sample_on1[i] == on1_table[7 - slot], $sformatf("on1 slot %0d offset %0.1f", slot, offset));
+        check(sample_off2[i] == off2_table[7 - slot], $sformatf("off2 slot %0d offset %0.1f", slot, offset));
+      end
       check(sample_short1[i] == short1_table[7 - slot], $sformatf("short1 slot %0d offset %0.1f", slot, offset));
       check(sample_short2[i] == short2_table[7 - slot], $sformatf("short2 slot %0d offset %0.1f", slot, offset));
       if (!sample_rose[i])
-        check(sample_sel[i] == (sample_ch1[i] ^ sample_ch2[i]), $sformatf("sel == ch1 ^ ch2 offset %0.1f", offset));
+        check(sample_on1[i] == (sample_ch1[i] ^ sample_ch2[i]), $sformatf("on1 == ch1 ^ ch2 offset %0.1f", offset));
     end
   endtask
 
