@@ -36,10 +36,10 @@ XDUT avdd dvdd vss inp out out clk rst_n trim3 trim2 trim1 trim0 lemfill
 * resistors there gave 65.4 deg at 4.85 MHz.
 Isense_ota_p 0 xdut.xchannel1.ota_p dc 0 ac 0
 Isense_ota_n 0 xdut.xchannel1.ota_n dc 0 ac 0
-Igate_ota 0 xdut.xchannel1.xota.vcmfb dc 0 ac 0
+Igate_ota 0 xdut.xchannel1.ota_cmfb dc 0 ac 0
 Isense_replica_p 0 xdut.xchannel2.ota_p dc 0 ac 0
 Isense_replica_n 0 xdut.xchannel2.ota_n dc 0 ac 0
-Igate_replica 0 xdut.xchannel2.xota.vcmfb dc 0 ac 0
+Igate_replica 0 xdut.xchannel2.ota_cmfb dc 0 ac 0
 Isense_int_p 0 xdut.xintegrator.sense_p dc 0 ac 0
 Isense_int_n 0 xdut.xintegrator.sense_n dc 0 ac 0
 Igate_int 0 xdut.xintegrator.vcmfb dc 0 ac 0
@@ -64,13 +64,13 @@ echo "int_cm_v = $&int_cm_v"
 alter @isense_ota_p[acmag] = 0.5
 alter @isense_ota_n[acmag] = 0.5
 ac dec 40 1 1g
-let forward = v(xdut.xchannel1.xota.vcmfb)/((v(xdut.xchannel1.ota_p)+v(xdut.xchannel1.ota_n))/2)
+let forward = v(xdut.xchannel1.ota_cmfb)/((v(xdut.xchannel1.ota_p)+v(xdut.xchannel1.ota_n))/2)
 set forward_plot = $curplot
 alter @isense_ota_p[acmag] = 0
 alter @isense_ota_n[acmag] = 0
 alter @igate_ota[acmag] = 1
 ac dec 40 1 1g
-let loop = -{$forward_plot}.forward*((v(xdut.xchannel1.ota_p)+v(xdut.xchannel1.ota_n))/2)/v(xdut.xchannel1.xota.vcmfb)
+let loop = -{$forward_plot}.forward*((v(xdut.xchannel1.ota_p)+v(xdut.xchannel1.ota_n))/2)/v(xdut.xchannel1.ota_cmfb)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 meas ac ota_dc_db find loop_db at=1
@@ -87,13 +87,13 @@ alter @igate_ota[acmag] = 0
 alter @isense_replica_p[acmag] = 0.5
 alter @isense_replica_n[acmag] = 0.5
 ac dec 40 1 1g
-let forward = v(xdut.xchannel2.xota.vcmfb)/((v(xdut.xchannel2.ota_p)+v(xdut.xchannel2.ota_n))/2)
+let forward = v(xdut.xchannel2.ota_cmfb)/((v(xdut.xchannel2.ota_p)+v(xdut.xchannel2.ota_n))/2)
 set forward_plot = $curplot
 alter @isense_replica_p[acmag] = 0
 alter @isense_replica_n[acmag] = 0
 alter @igate_replica[acmag] = 1
 ac dec 40 1 1g
-let loop = -{$forward_plot}.forward*((v(xdut.xchannel2.ota_p)+v(xdut.xchannel2.ota_n))/2)/v(xdut.xchannel2.xota.vcmfb)
+let loop = -{$forward_plot}.forward*((v(xdut.xchannel2.ota_p)+v(xdut.xchannel2.ota_n))/2)/v(xdut.xchannel2.ota_cmfb)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 meas ac replica_dc_db find loop_db at=1

@@ -4,7 +4,7 @@
 Xinput avdd vss inp inn chopped_p chopped_n ch ch_b chopper
 
 * CHOPPED OTA
-Xota avdd vss chopped_p chopped_n ota_p ota_n ib t3 t2 t1 t0 tb3 tb2 tb1 tb0 chop_ota
+Xota avdd vss chopped_p chopped_n ota_p ota_n ib t3 t2 t1 t0 tb3 tb2 tb1 tb0 ota_cmfb chop_ota
 
 * OUTPUT CHOPPER
 Xoutput avdd vss ota_p ota_n demod_p demod_n ch ch_b chopper

@@ -19,6 +19,7 @@ C {devices/ipin.sym} -400 240 0 0 {name=p12 lab=tb3}
 C {devices/ipin.sym} -400 280 0 0 {name=p13 lab=tb2}
 C {devices/ipin.sym} -400 320 0 0 {name=p14 lab=tb1}
 C {devices/ipin.sym} -400 360 0 0 {name=p15 lab=tb0}
+C {devices/opin.sym} -400 400 0 0 {name=p16 lab=cmfb}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNB0
 w=50e-6
 l=2e-6
@@ -353,10 +354,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1530 0 0 {name=l105 sig_type=std_logic lab=fold_p}
-C {devices/lab_pin.sym} 1580 1500 0 0 {name=l106 sig_type=std_logic lab=vcmfb}
+C {devices/lab_pin.sym} 1580 1500 0 0 {name=l106 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 1620 1470 0 0 {name=l107 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 1620 1500 0 0 {name=l108 sig_type=std_logic lab=avdd}
-T {4 uA set by the CMFB, W/L 1/2 for 11 uS of noise gm and little gate on vcmfb} 1640 1540 0 0 0.2 0.2 {}
+T {4 uA set by the CMFB, W/L 1/2 for 11 uS of noise gm and little gate on cmfb} 1640 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1500 0 0 {name=MPM2
 w=1e-6
 l=2e-6
@@ -365,7 +366,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1530 0 0 {name=l109 sig_type=std_logic lab=fold_n}
-C {devices/lab_pin.sym} 1980 1500 0 0 {name=l110 sig_type=std_logic lab=vcmfb}
+C {devices/lab_pin.sym} 1980 1500 0 0 {name=l110 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 2020 1470 0 0 {name=l111 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 2020 1500 0 0 {name=l112 sig_type=std_logic lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MPC1
@@ -456,7 +457,7 @@ ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2070 0 0 {name=l145 sig_type=std_logic lab=vcmfb}
+C {devices/lab_pin.sym} 1220 2070 0 0 {name=l145 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 1180 2100 0 0 {name=l146 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 1220 2130 0 0 {name=l147 sig_type=std_logic lab=ctail_p}
 C {devices/lab_pin.sym} 1220 2100 0 0 {name=l148 sig_type=std_logic lab=vss}
@@ -491,8 +492,8 @@ ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 420 2430 0 0 {name=l157 sig_type=std_logic lab=vcmfb}
-C {devices/lab_pin.sym} 380 2400 0 0 {name=l158 sig_type=std_logic lab=vcmfb}
+C {devices/lab_pin.sym} 420 2430 0 0 {name=l157 sig_type=std_logic lab=cmfb}
+C {devices/lab_pin.sym} 380 2400 0 0 {name=l158 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 420 2370 0 0 {name=l159 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 420 2400 0 0 {name=l160 sig_type=std_logic lab=avdd}
 T {mirrors 1:1 into MPM1 and MPM2} 440 2440 0 0 0.2 0.2 {}
@@ -515,7 +516,7 @@ ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2670 0 0 {name=l165 sig_type=std_logic lab=vcmfb}
+C {devices/lab_pin.sym} 1220 2670 0 0 {name=l165 sig_type=std_logic lab=cmfb}
 C {devices/lab_pin.sym} 1180 2700 0 0 {name=l166 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 1220 2730 0 0 {name=l167 sig_type=std_logic lab=ctail_n}
 C {devices/lab_pin.sym} 1220 2700 0 0 {name=l168 sig_type=std_logic lab=vss}

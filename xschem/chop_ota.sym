@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 300 {}
+B 4 -60 -20 60 320 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=avdd dir=inout}
 L 4 -80 0 -60 0 {}
 T {avdd} -55 -6 0 0 0.2 0.2 {}
@@ -53,5 +53,8 @@ T {tb1} -55 254 0 0 0.2 0.2 {}
 B 5 -82.5 277.5 -77.5 282.5 {name=tb0 dir=in}
 L 4 -80 280 -60 280 {}
 T {tb0} -55 274 0 0 0.2 0.2 {}
-T {@symname} -40 305 0 0 0.25 0.25 {}
+B 5 -82.5 297.5 -77.5 302.5 {name=cmfb dir=out}
+L 4 -80 300 -60 300 {}
+T {cmfb} -55 294 0 0 0.2 0.2 {}
+T {@symname} -40 325 0 0 0.25 0.25 {}
 T {@name} -40 -40 0 0 0.25 0.25 {}

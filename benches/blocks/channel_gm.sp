@@ -73,10 +73,10 @@ Vidle_n idle_n 0 1.6
 * into the CMFB output. With both responses the loop gain is the product of the two transfers.
 Isense_p 0 xfree.ota_p dc 0 ac 0
 Isense_n 0 xfree.ota_n dc 0 ac 0
-Igate 0 xfree.xota.vcmfb dc 0 ac 0
+Igate 0 xfree.ota_cmfb dc 0 ac 0
 Isense_idle_p 0 xidle.ota_p dc 0 ac 0
 Isense_idle_n 0 xidle.ota_n dc 0 ac 0
-Igate_idle 0 xidle.xota.vcmfb dc 0 ac 0
+Igate_idle 0 xidle.ota_cmfb dc 0 ac 0
 
 * NODE PROBES
 * The swapped node is the OTA side of the input chopper. The inputs' own capacitance, seen through
@@ -203,13 +203,13 @@ alter @iout_n[acmag] = 0
 alter @isense_p[acmag] = 0.5
 alter @isense_n[acmag] = 0.5
 ac dec 40 1k 10g
-let forward = v(xfree.xota.vcmfb)/((v(xfree.ota_p)+v(xfree.ota_n))/2)
+let forward = v(xfree.ota_cmfb)/((v(xfree.ota_p)+v(xfree.ota_n))/2)
 set forward_plot = $curplot
 alter @isense_p[acmag] = 0
 alter @isense_n[acmag] = 0
 alter @igate[acmag] = 1
 ac dec 40 1k 10g
-let back = (v(xfree.ota_p)+v(xfree.ota_n))/2/v(xfree.xota.vcmfb)
+let back = (v(xfree.ota_p)+v(xfree.ota_n))/2/v(xfree.ota_cmfb)
 let loop = -{$forward_plot}.forward*back
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
@@ -228,13 +228,13 @@ alter @igate[acmag] = 0
 alter @isense_idle_p[acmag] = 0.5
 alter @isense_idle_n[acmag] = 0.5
 ac dec 40 1k 10g
-let forward = v(xidle.xota.vcmfb)/((v(xidle.ota_p)+v(xidle.ota_n))/2)
+let forward = v(xidle.ota_cmfb)/((v(xidle.ota_p)+v(xidle.ota_n))/2)
 set forward_plot = $curplot
 alter @isense_idle_p[acmag] = 0
 alter @isense_idle_n[acmag] = 0
 alter @igate_idle[acmag] = 1
 ac dec 40 1k 10g
-let back = (v(xidle.ota_p)+v(xidle.ota_n))/2/v(xidle.xota.vcmfb)
+let back = (v(xidle.ota_p)+v(xidle.ota_n))/2/v(xidle.ota_cmfb)
 let loop = -{$forward_plot}.forward*back
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
