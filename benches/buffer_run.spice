@@ -52,25 +52,61 @@ set num_threads=1
 * at the logic's edges, which are most of the run, and moves no period mean by more than 0.01 uV.
 set xtrtol=7
 save v(out) v(source) v(xdut.ch1) v(xdut.hold_p) v(xdut.hold_n)
+
+* SKEWED DEVICES
+* Schematic paths. The drawn channel's extraction renames the channel's devices, so its names go here.
+set main_device = "n.xdut.xmain.xmip.nsg13_hv_nmos"
+set integrator_device = "n.xdut.xintegrator.xmip.nsg13_hv_nmos"
+set replica_device = "n.xdut.xchannel1.xmux.xmrp.nsg13_hv_nmos"
+set chopped_pair_devices = ( n.xdut.xchannel1.xota.xmip.nsg13_hv_nmos n.xdut.xchannel1.xota.xmin.nsg13_hv_nmos n.xdut.xchannel2.xota.xmip.nsg13_hv_nmos n.xdut.xchannel2.xota.xmin.nsg13_hv_nmos )
+
+* SKEWS
 if main_skew ne 0
-  alter @n.xdut.xmain.xmip.nsg13_hv_nmos[delvto]=$&main_skew
+  alter @{$main_device}[delvto]=$&main_skew
 end
 if integrator_skew ne 0
-  alter @n.xdut.xintegrator.xmip.nsg13_hv_nmos[delvto]=$&integrator_skew
+  alter @{$integrator_device}[delvto]=$&integrator_skew
 end
 if replica_skew ne 0
-  alter @n.xdut.xchannel1.xmux.xmrp.nsg13_hv_nmos[delvto]=$&replica_skew
+  alter @{$replica_device}[delvto]=$&replica_skew
 end
 if chopped_pairs_ideal ne 0
-  alter @n.xdut.xchannel1.xota.xmip.nsg13_hv_nmos[delvto]=0
-  alter @n.xdut.xchannel1.xota.xmin.nsg13_hv_nmos[delvto]=0
-  alter @n.xdut.xchannel2.xota.xmip.nsg13_hv_nmos[delvto]=0
-  alter @n.xdut.xchannel2.xota.xmin.nsg13_hv_nmos[delvto]=0
+  foreach device $chopped_pair_devices
+    alter @{$device}[delvto]=0
+  end
 end
+
 * Between the clock edges the step grows to 100 ns, where tstep alone held it at 10 ns.
 tran 10n 250u 0 100n
 rusage tranpoints accept rejected traniter trantime
 let error = v(out) - v(source)
 let held = v(xdut.hold_p) - v(xdut.hold_n)
 wrdata buffer.txt error v(xdut.ch1) held
+
+* SKEWS READ BACK
+* An alter that misses its device or leaves the value unchanged lets the run pass without its skew,
+* so the scripts compare each asked delvto with the one the run used.
+echo "device asked read" > skews.txt
+if main_skew ne 0
+  unlet read
+  let read = @{$main_device}[delvto]
+  echo "$main_device $&main_skew $&read" >> skews.txt
+end
+if integrator_skew ne 0
+  unlet read
+  let read = @{$integrator_device}[delvto]
+  echo "$integrator_device $&integrator_skew $&read" >> skews.txt
+end
+if replica_skew ne 0
+  unlet read
+  let read = @{$replica_device}[delvto]
+  echo "$replica_device $&replica_skew $&read" >> skews.txt
+end
+if chopped_pairs_ideal ne 0
+  foreach device $chopped_pair_devices
+    unlet read
+    let read = @{$device}[delvto]
+    echo "$device 0 $&read" >> skews.txt
+  end
+end
 .endc

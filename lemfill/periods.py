@@ -1,4 +1,5 @@
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -84,3 +85,38 @@ def mean_at(ends, means, at):
     if index.size == 0:
         raise MeasureError(f"no whole period ends before {at:.3e} s")
     return means[index[-1]]
+
+
+# SKEWS READ BACK
+
+SKEWS_HEADER = ["device", "asked", "read"]
+
+
+def skews_beside(waveform):
+    return Path(waveform).with_name("skews.txt")
+
+
+def read_skews(path):
+    """Checks each delvto that the deck read back against the one it asked for; returns the count."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read the skews ({error})") from None
+    if not lines or lines[0].split() != SKEWS_HEADER:
+        raise MeasureError(f"{path}: no header '{' '.join(SKEWS_HEADER)}'")
+    count = 0
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 3:
+            raise MeasureError(f"{path}:{number}: no read-back in '{line.strip()}'")
+        device, asked, read = fields
+        try:
+            asked, read = float(asked), float(read)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unparsed '{line.strip()}'") from None
+        if abs(read - asked) > 1e-9 + 1e-6 * abs(asked):
+            raise MeasureError(f"{path}:{number}: {device} holds delvto {read:g} where {asked:g} was asked")
+        count += 1
+    return count

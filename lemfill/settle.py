@@ -3,13 +3,18 @@ import sys
 
 import numpy as np
 
-from lemfill.periods import MeasureError, mean_at, period_means, read_wrdata, rising_edges, settle_time
+from lemfill.periods import (MeasureError, mean_at, period_means, read_skews, read_wrdata, rising_edges,
+                            settle_time, skews_beside)
 
 BAND = 20e-6
 RESIDUAL_AT = 250e-6
 
 
-def measure(path, threshold=None):
+def measure(path, threshold=None, skews=None):
+    # The loop must settle from a skew that the run really applied.
+    applied = read_skews(skews or skews_beside(path))
+    if applied == 0:
+        raise MeasureError("no skew applied: nothing to settle from")
     time, columns = read_wrdata(path, ["error", "ch1", "held"])
     phase = columns["ch1"]
     if threshold is None:
@@ -20,6 +25,7 @@ def measure(path, threshold=None):
         "settle_us": settle_time(ends, means, BAND, 0.0) * 1e6,
         "residual_uv": abs(mean_at(ends, means, RESIDUAL_AT)) * 1e6,
         "peak_hold_v": float(np.max(np.abs(columns["held"]))),
+        "skews_read": applied,
     }, (ends, means)
 
 
@@ -27,10 +33,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="period-mean settling of the offset loop")
     parser.add_argument("waveform")
     parser.add_argument("--threshold", type=float, help="ch1 threshold in volts (default: mid-swing)")
+    parser.add_argument("--skews", help="skews read back by the deck (default: skews.txt beside the waveform)")
     parser.add_argument("--plot", help="PNG of the period-mean offset against time")
     args = parser.parse_args(argv)
     try:
-        figures, (ends, means) = measure(args.waveform, args.threshold)
+        figures, (ends, means) = measure(args.waveform, args.threshold, args.skews)
     except MeasureError as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1

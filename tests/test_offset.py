@@ -3,6 +3,12 @@ import numpy as np
 from lemfill.offset import main
 
 PERIOD = 10e-6
+PAIRS = ["n.xdut.xchannel1.xota.xmip.nsg13_hv_nmos", "n.xdut.xchannel1.xota.xmin.nsg13_hv_nmos"]
+
+
+def write_skews(folder, rows=()):
+    lines = ["device asked read"] + [" ".join(row) for row in rows]
+    (folder / "skews.txt").write_text("\n".join(lines) + "\n")
 
 
 def write_case(path, offset, ripple=300e-6, slope=0.0):
@@ -13,6 +19,7 @@ def write_case(path, offset, ripple=300e-6, slope=0.0):
     ch1 = np.where(phase < 0.5, 3.3, 0.0)
     held = np.full_like(time, -0.25)
     np.savetxt(path, np.column_stack([time, error, time, ch1, time, held]))
+    write_skews(path.parent)
 
 
 def test_period_mean_removes_the_ripple(tmp_path, figures):
@@ -23,6 +30,7 @@ def test_period_mean_removes_the_ripple(tmp_path, figures):
     assert abs(result["vos_uv"] - 5) < 0.01
     assert abs(result["ripple_uv"] - 300) < 1
     assert abs(result["peak_hold_v"] - 0.25) < 1e-9
+    assert result["skews_read"] == 0
 
 
 def test_sign_is_kept(tmp_path, figures):
@@ -46,10 +54,68 @@ def test_drift_between_the_last_periods(tmp_path, figures):
 
 
 def test_missing_waveform_fails(tmp_path):
+    write_skews(tmp_path)
     assert main([str(tmp_path / "absent.txt")]) == 1
 
 
 def test_garbled_waveform_fails(tmp_path):
     path = tmp_path / "buffer.txt"
+    write_skews(tmp_path)
     path.write_text("0 1 0 3.3 0 0\n1e-6 nonsense 1e-6 3.3 1e-6 0\n")
     assert main([str(path)]) == 1
+
+
+def test_skews_read_back(tmp_path, figures):
+    path = tmp_path / "buffer.txt"
+    write_case(path, 5e-6)
+    write_skews(tmp_path, [(PAIRS[0], "0", "0"), (PAIRS[1], "0", "0"), ("n.xdut.xchannel1.xmux.xmrp.nsg13_hv_nmos", "0.005", "0.005")])
+    assert main([str(path)]) == 0
+    assert figures()["skews_read"] == 3
+
+
+def test_second_skew_not_applied_fails(tmp_path, capsys):
+    path = tmp_path / "buffer.txt"
+    write_case(path, 5e-6)
+    write_skews(tmp_path, [(PAIRS[0], "0", "0"), (PAIRS[1], "0", "0.0031")])
+    assert main([str(path)]) == 1
+    assert PAIRS[1] in capsys.readouterr().err
+
+
+def test_first_skew_not_applied_fails(tmp_path, capsys):
+    path = tmp_path / "buffer.txt"
+    write_case(path, 5e-6)
+    write_skews(tmp_path, [(PAIRS[0], "0", "0.0031"), (PAIRS[1], "0", "0")])
+    assert main([str(path)]) == 1
+    assert PAIRS[0] in capsys.readouterr().err
+
+
+def test_missing_read_back_fails(tmp_path, capsys):
+    path = tmp_path / "buffer.txt"
+    write_case(path, 5e-6)
+    write_skews(tmp_path, [(PAIRS[0], "0", "0"), (PAIRS[1], "0")])
+    assert main([str(path)]) == 1
+    assert "no read-back" in capsys.readouterr().err
+
+
+def test_garbled_skews_fail(tmp_path, capsys):
+    path = tmp_path / "buffer.txt"
+    write_case(path, 5e-6)
+    (tmp_path / "skews.txt").write_text(f"device asked read\n{PAIRS[0]} 0 zero\n")
+    assert main([str(path)]) == 1
+    assert "unparsed" in capsys.readouterr().err
+
+
+def test_skews_without_header_fail(tmp_path, capsys):
+    path = tmp_path / "buffer.txt"
+    write_case(path, 5e-6)
+    (tmp_path / "skews.txt").write_text(f"{PAIRS[0]} 0 0\n")
+    assert main([str(path)]) == 1
+    assert "no header" in capsys.readouterr().err
+
+
+def test_missing_skews_file_fails(tmp_path, capsys):
+    path = tmp_path / "buffer.txt"
+    write_case(path, 5e-6)
+    (tmp_path / "skews.txt").unlink()
+    assert main([str(path)]) == 1
+    assert "cannot read the skews" in capsys.readouterr().err
