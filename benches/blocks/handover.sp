@@ -14,10 +14,12 @@ XLmain ib_main ib_main vss vss sg13_hv_nmos w=2e-6 l=2e-6 ng=1 m=1
 * PHASES
 * Slots of 1.25 us from time 0 in the order of the timing table. sel falls at 3.75 us and 8.75 us
 * (channel 1 away, channel 2 back) and rises at 6.25 us and 11.25 us (channel 2 away, channel 1
-* back). Each short rises with its channel's hand-away and falls one slot later.
+* back). Each short rises with its channel's hand-away and falls one slot later. The second run
+* holds the shorts open with short_high at 0.
+.param short_high={dvdd}
 Vsel sel_source 0 PULSE(0 {dvdd} 1.25u 5n 5n 2.495u 5u)
-Vshort1 short1_source 0 PULSE(0 {dvdd} 3.75u 5n 5n 1.245u 5u)
-Vshort2 short2_source 0 PULSE(0 {dvdd} 1.25u 5n 5n 1.245u 5u)
+Vshort1 short1_source 0 PULSE(0 {short_high} 3.75u 5n 5n 1.245u 5u)
+Vshort2 short2_source 0 PULSE(0 {short_high} 1.25u 5n 5n 1.245u 5u)
 Rsel sel_source sel_low 1k
 Rshort1 short1_source short1_low 1k
 Rshort2 short2_source short2_low 1k
@@ -85,12 +87,37 @@ Xwire_hold_n hold_n vss cparasitic C=10f
 .param start_cm=1.6
 .ic v(int_p)={start_cm} v(int_n)={start_cm} v(hold_p)={start_cm-0.175} v(hold_n)={start_cm+0.175}
 
+* KNOWN LOSS
+* With known_loss=1 a 2 um by 2 um cap_cmim is switched onto channel 1's integrator line during
+* short1 through a transmission gate, and precharged to start_cm - known_step (known_step above it
+* after the signal flips at 7 us) while short1 is low. It takes C (v(int_p) - v(known_plate)) from
+* that line at each hand-away of channel 1, whose signal part is C known_step: 6.32 fF (1.5 fF/um2
+* and 40 aF/um at tt) times 50 mV is 0.316 fC, 80.8 ps at the 3.91 uA of signal current at tt.
+* Vknown_sense reads that charge, so that lost1_ps can be checked against it at every corner.
+.param known_loss=0
+.param known_step=50m
+.csparam known_loss={known_loss}
+.if (known_loss == 1)
+Vknown known_source 0 PWL(0 {start_cm-known_loss*known_step} 7u {start_cm-known_loss*known_step}
++ 7.005u {start_cm+known_loss*known_step})
+XMknown_pre_n known_plate short1_b known_source vss sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 m=1
+XMknown_pre_p known_source short1 known_plate avdd sg13_hv_pmos w=1e-6 l=0.45e-6 ng=1 m=1
+XMknown_n known_plate short1 known_sense vss sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 m=1
+XMknown_p known_sense short1_b known_plate avdd sg13_hv_pmos w=1e-6 l=0.45e-6 ng=1 m=1
+Vknown_sense known_sense ch1_p 0
+Xknown known_plate vss cap_cmim w=2e-6 l=2e-6 m=1
+.endif
+
 .control
 set num_threads=1
 
 * The handover charge is about 1e-4 of what 210 ns carries, so this run tightens reltol.
 option reltol=1e-6
 save i(vch1_p) i(vch1_n) i(vch2_p) i(vch2_n) v(sel) v(sel_b) v(half_avdd)
+save v(xch1.ota_p) v(xch1.ota_n) v(xch2.ota_p) v(xch2.ota_n)
+if known_loss eq 1
+  save i(vknown_sense)
+end
 
 * RUN WITH THE SHORTS
 tran 0.5n 12u 0 1n
@@ -215,12 +242,46 @@ echo "step_to2_ps = $&step_to2_ps"
 echo "step_to1_ps = $&step_to1_ps"
 echo "step_ps = $&step_ps"
 
+* KNOWN CHARGE
+* Signal part of the charge that the known capacitor took from channel 1's line, positive as a loss.
+if known_loss eq 1
+  let known0 = 0
+  let known2 = 0
+  let from0 = edge[0] - span_before
+  let to0 = edge[0] + span_after
+  let from2 = edge[2] - span_before
+  let to2 = edge[2] + span_after
+  meas tran known0 integ i(vknown_sense) from=$&from0 to=$&to0
+  meas tran known2 integ i(vknown_sense) from=$&from2 to=$&to2
+  if known0 eq 0 or known2 eq 0
+    let failed = failed + 1
+  end
+  let q_known = -(known0 - known2)/2
+  let q_known_fc = q_known*1e15
+  let known_ps = 1e12*q_known/signal_current
+  echo "q_known_fc = $&q_known_fc"
+  echo "known_ps = $&known_ps"
+end
+
 * RUN WITHOUT THE SHORTS
+* reset rebuilds the circuit, so that this run's operating point is found from the same start as
+* the first run's. A second tran alone starts from the first run's last solution, and the
+* operating point, held at start_cm by .ic against the OTAs' own common mode, came out up to 9 mV
+* apart at ss_cold.
 set with_shorts = $curplot
 set span_before = "$&span_before"
 set span_after = "$&span_after"
-alter @vshort1[pulse] = [ 0 0 3.75u 5n 5n 1.245u 5u ]
-alter @vshort2[pulse] = [ 0 0 1.25u 5n 5n 1.245u 5u ]
+let start0 = v(xch1.ota_p)[0]
+let start1 = v(xch1.ota_n)[0]
+let start2 = v(xch2.ota_p)[0]
+let start3 = v(xch2.ota_n)[0]
+set start0 = "$&start0"
+set start1 = "$&start1"
+set start2 = "$&start2"
+set start3 = "$&start3"
+alterparam short_high=0
+reset
+option reltol=1e-6
 tran 0.5n 12u 0 1n
 let current1 = i(vch1_p) - i(vch1_n)
 let current2 = i(vch2_p) - i(vch2_n)
@@ -241,6 +302,15 @@ meas tran open1 integ current2 from=$&from1 to=$&to1
 meas tran open2 integ current1 from=$&from2 to=$&to2
 meas tran open3 integ current2 from=$&from3 to=$&to3
 let failed_measures = {$with_shorts}.failed
+
+* START OF BOTH RUNS
+let start_diff = vector(4)
+let start_diff[0] = v(xch1.ota_p)[0] - $start0
+let start_diff[1] = v(xch1.ota_n)[0] - $start1
+let start_diff[2] = v(xch2.ota_p)[0] - $start2
+let start_diff[3] = v(xch2.ota_n)[0] - $start3
+let start_diff_uv = 1e6*vecmax(abs(start_diff))
+echo "start_diff_uv = $&start_diff_uv"
 if open0 eq 0 or open1 eq 0 or open2 eq 0 or open3 eq 0
   let failed_measures = failed_measures + 1
 end
