@@ -91,9 +91,10 @@ Xwire_hold_n hold_n vss cparasitic C=10f
 * With known_loss=1 a 2 um by 2 um cap_cmim is switched onto channel 1's integrator line during
 * short1 through a transmission gate, and precharged to start_cm - known_step (known_step above it
 * after the signal flips at 7 us) while short1 is low. It takes C (v(int_p) - v(known_plate)) from
-* that line at each hand-away of channel 1, whose signal part is C known_step: 6.32 fF (1.5 fF/um2
-* and 40 aF/um at tt) times 50 mV is 0.316 fC, 80.8 ps at the 3.91 uA of signal current at tt.
-* Vknown_sense reads that charge, so that lost1_ps can be checked against it at every corner.
+* that line at each hand-away of channel 1, whose signal part is C known_step. The cap_cmim alone
+* is 6.32 fF at tt (1.5 fF/um2 and 40 aF/um), 0.316 fC at 50 mV, but the four switches' junctions
+* and overlaps on known_plate about double C, so Vknown_sense reads the charge itself (known_ps),
+* and lost1_ps must move by that figure.
 .param known_loss=0
 .param known_step=50m
 .csparam known_loss={known_loss}
