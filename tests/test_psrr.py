@@ -13,6 +13,8 @@ def write_case(path, offset, ripple=500e-6):
     ch1 = np.where(phase < 0.5, 3.3, 0.0)
     held = np.full_like(time, 0.1)
     np.savetxt(path, np.column_stack([time, offset + triangle, time, ch1, time, held]))
+    # The offset deck writes the skews it read back beside the waveform; this run asks for none.
+    (path.parent / "skews.txt").write_text("device asked read\n")
     return str(path)
 
 

@@ -23,7 +23,10 @@ Vshort2 short2_source 0 PULSE(0 {short_high} 1.25u 5n 5n 1.245u 5u)
 Rsel sel_source sel_low 1k
 Rshort1 short1_source short1_low 1k
 Rshort2 short2_source short2_low 1k
-Xshift_sel dvdd avdd vss sel_low sel sel_b level_shifter
+* As in the macro, channel 1's select and channel 2's deselect shifters take the same input while
+* running. sel is channel 1's on and sel_b channel 2's, the complementary output of the second shifter.
+Xshift_on1 dvdd avdd vss sel_low sel on1_b level_shifter
+Xshift_off2 dvdd avdd vss sel_low on2_b sel_b level_shifter
 Xshift_short1 dvdd avdd vss short1_low short1 short1_b level_shifter
 Xshift_short2 dvdd avdd vss short2_low short2 short2_b level_shifter
 
@@ -50,9 +53,9 @@ Rinn n_drive inn 1k
 
 * CHANNELS
 * Channel 1 takes sel as on, channel 2 takes sel_b. Zero-volt sources read each channel's current.
-Xch1 avdd vss inp inn ch1_p ch1_n ib_ch1 ib_rep1 ch ch_b sel sel_b short1 short1_b
+Xch1 avdd vss inp inn ch1_p ch1_n ib_ch1 ib_rep1 ch ch_b sel on1_b short1 short1_b
 + avdd vss vss vss vss avdd avdd avdd fill_channel
-Xch2 avdd vss inp inn ch2_p ch2_n ib_ch2 ib_rep2 ch ch_b sel_b sel short2 short2_b
+Xch2 avdd vss inp inn ch2_p ch2_n ib_ch2 ib_rep2 ch ch_b sel_b on2_b short2 short2_b
 + t3 t210 t210 t210 tb3 tb210 tb210 tb210 fill_channel
 Vch1_p ch1_p int_p 0
 Vch1_n ch1_n int_n 0
@@ -71,6 +74,8 @@ Xwire_inp inp vss cparasitic C=15f
 Xwire_inn inn vss cparasitic C=15f
 Xwire_sel sel vss cparasitic C=20f
 Xwire_sel_b sel_b vss cparasitic C=20f
+Xwire_on1_b on1_b vss cparasitic C=20f
+Xwire_on2_b on2_b vss cparasitic C=20f
 Xwire_short1 short1 vss cparasitic C=10f
 Xwire_short1_b short1_b vss cparasitic C=10f
 Xwire_short2 short2 vss cparasitic C=10f
