@@ -1,5 +1,5 @@
 fill-in handover of the integrator between the two channels with signal current flowing
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 
 * SUPPLIES
 Vavdd avdd 0 {vdd}
