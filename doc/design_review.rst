@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, by reading only, and twice more after it changed. Each finding below keeps its failing case, its severity, the fix taken into the plan and the test or run that covers it. The status column says what was run on the joined macro or its blocks, and gives the command. Every run is a schematic simulation with ``signoff sim signoff/lemfill.toml BENCH``, on commit 6e24cf7 or on d02dbd1, whose circuits are the same, unless the row names another commit. Rows R22 to R26 and the rows updated with them name commit 1b18e82, whose main_amp, chop_ota and cor_ota were resized. Each record run was made once outside CI.
+The plan was reviewed before design work, by reading only, and twice more after it changed. Each finding below keeps its failing case, its severity, the fix taken into the plan and the test or run that covers it. The status column says what was run on the joined macro or its blocks, and gives the command. Every run is a schematic simulation with ``signoff sim signoff/lemfill.toml BENCH``, on commit 6e24cf7 or on d02dbd1, whose circuits are the same, unless the row names another commit. Rows R22 to R26 and the rows updated with them name commit 1b18e82, whose main_amp, chop_ota and cor_ota were resized. Rows R27 to R31 and the rows updated with them name the commit of each run. Each record run was made once outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -36,13 +36,13 @@ The plan was reviewed before design work, by reading only, and twice more after 
      - can block imd_after_trim at ss_cold
      - crossing point set by cross-coupled inverters, skew ≤ 50 ps; replica of the integrator input as shorting load
      - handover step of level_shifter and fill_mux at each corner
-     - covered by the handover block bench (``handover --corner C``, commit 1b18e82): sel against sel_b skew 22, 17 and 30 ps at tt, ss_cold and ff_hot, node step -7.6, -8.1 and -8.9 ps at its worse edge, all within 50 ps
+     - covered by the handover block bench, which drives the channels from the macro's two select shifters (``handover --corner C``, commit 0ec7ad8): skew between channel 1's and channel 2's select 27, 23 and 32 ps at tt, ss_cold and ff_hot, node step -7.9, -9.6 and -10.1 ps at its worse edge, all within 50 ps. On commit 1b18e82, with one sel shifter, they were 22, 17 and 30 ps and -7.6, -8.1 and -8.9 ps
    * - R5
      - sel toggling on falling edges comes out of reset inverted on half of all resets
      - blocks imd_after_trim
      - sel is ch1 XOR ch2 registered on falling edges
      - Icarus bench with rst_n released in both clock phases and 1 ns either side of each edge
-     - covered: ``make test-rtl`` passes 2104 checks. With sel made a free toggle an earlier version of the bench reported 280 failures
+     - covered: ``make test-rtl`` passes 2480 checks on commit 329647f, where each channel's select is registered from ch1 XOR ch2 (R30). With sel made a free toggle an earlier version of the bench reported 280 failures
    * - R6
      - the chopped OTAs' offset leaves a triangle ripple far above 20 uV
      - blocks settling, residual, offset as worded
@@ -84,13 +84,13 @@ The plan was reviewed before design work, by reading only, and twice more after 
      - can block imd_after_trim alone
      - C_swap ≤ 40 fF a channel, IMD budget -103 dBc with both terms, the model carries the source and the charge
      - input charge of chopper plus chop_ota at 1.37, 1.8 and 2.23 V, every corner
-     - measured: the input_charge block bench gives a worst C_swap of 20.0, 20.1 and 20.7 fF at tt, ss_cold and ff_hot with the enlarged chop_ota pair (commit 1b18e82; 6.4, 7.8 and 7.2 fF with the old pair), and a 38.3 fF cap_cmim in the same chopper reads 39.1 fF at tt, before any wiring is drawn. The model's part is not built yet and stands in signoff/pending
+     - measured: the input_charge block bench gives a worst C_swap of 23.5, 23.3 and 24.3 fF at tt, ss_cold and ff_hot with the chop_ota pair at 11.3 um² a side (commit 329647f; 20.0, 20.1 and 20.7 fF at 9 um² on 1b18e82, 6.4, 7.8 and 7.2 fF with the first pair), and a 38.3 fF cap_cmim in the same chopper reads 39.1 fF at tt, before any wiring is drawn. At 24 fF the plan's arithmetic puts this term near -114.5 dBc. The model's part is not built yet and stands in signoff/pending
    * - R13
      - a small replica load makes the handover step far larger than 50 ps
      - blocks imd_after_trim
      - the replica is a full-size copy of the integrator's input pair at its current
      - handover step with signal current flowing, every corner
-     - covered: with 3.5 to 4.4 uA of signal current the handover bench gives -7.6, -8.1 and -8.9 ps at tt, ss_cold and ff_hot (commit 1b18e82)
+     - covered: with 3.5 to 4.3 uA of signal current the handover bench gives -7.9, -9.6 and -10.1 ps at tt, ss_cold and ff_hot (commit 0ec7ad8)
    * - R14
      - the 0.3 Vrms tone on 1.8 V swings below the planned input range
      - can hide distortion behind a passing model row
@@ -120,19 +120,19 @@ The plan was reviewed before design work, by reading only, and twice more after 
      - blocks imd_after_trim
      - the short sits across the replica's inputs, beyond on_b
      - handover step toggles the short and prints the charge lost per handover
-     - open at ss_cold. The handover bench's loss through the short is -0.56 and -0.11 ps at tt and ff_hot, and 24.0 ps at ss_cold (commit 1b18e82; -1.84 ps before the chop_ota was resized). The bench takes the loss as the difference of two transients, and at ss_cold their starting points now differ by 9 mV of the OTA's output common mode, which settles through the integrator and reads as charge, so the figure there does not show the loss alone (doc/design_failures.md). No case with a known loss was run, so the bench is not shown to detect one. The item stands in signoff/pending
+     - met. Both transients of the handover bench now start from one operating point (a reset before the run with the shorts held open, 3.3 to 4.7 uV apart), and the loss through the short reads -0.65, -1.83 and -0.13 ps at tt, ss_cold and ff_hot (``handover --corner C``, commit 0ec7ad8), where the different starts gave 24.0 ps at ss_cold on 1b18e82. With ``--at known_loss=1`` a cap_cmim switched onto channel 1's line takes 0.695 fC (177.6 ps) at tt, and the loss moves by 177.45 ps, within 0.1 % (commit 78b6dfe)
    * - R19
      - no register on one clock edge can make the short phase
      - blocks imd_after_trim or fails the slot table
      - short1 and short2 decoded from the registered ch1, ch2 and sel
      - Icarus bench checks both shorts in every slot
-     - covered: ``make test-rtl`` passes, and reports 196 failures for short1 decoded on ch1 != ch2
+     - covered: ``make test-rtl`` passes. An earlier version of the bench, before the selects of R30, reported 196 failures for short1 decoded on ch1 != ch2, which was not run again
    * - R20
      - with rhigh degeneration f_x falls to about 3.3 kHz at ss_cold
      - costs settling margin
      - rppd degeneration, f_x near 6 kHz at tt
      - ac prints f_x at every corner; settle and offset at ss_cold
-     - covered: the ac bench gives f_x = 5.98, 5.06 and 7.25 kHz at tt, ss_cold and ff_hot at 1.8 V, and 4.94 kHz at ss_cold and 1.3 V (commit 1b18e82), after cor_ota's degeneration was shortened to 4 x 75 um for the larger gm1. At ss_cold and 1.3 V f_x is 1 % under the 5 kHz of the plan
+     - covered, with f_x below the plan. cor_ota_dc gives f_x = 4.91, 5.03 and 4.83 kHz at tt, ss_cold and ff_hot at gm_ota = 100 uS (commit 0b7746c), after the degeneration was lengthened to 4 x 95 um for the noise at 10 kHz (R27). The settle bench gives 151.3, 181.3 and 121.3 us at tt, ss_cold and ff_hot, with 1.58, 4.85 and 0.32 uV left at 250 us (commit 8625c44). The plan kept f_x at or above 5 kHz at ss_cold, and the ac bench's own f_x is lower at ss_cold than at tt
    * - R21
      - the replicas' own offset is missing from the handover-offset term
      - costs margin
@@ -169,6 +169,36 @@ The plan was reviewed before design work, by reading only, and twice more after 
      - a snubber of 2 kOhm rppd and 2.9 pF cap_cmim from gate_n to vss damps the local loop that the Miller capacitors close around the output stage (doc/design_failures.md); the ac bench prints the gain margin at every -180 deg crossing, the highest point above the crossover and the number of second crossings, held as project rows over the input range
      - gain_margin and second_crossings in signoff/lemfill.toml; the step bench
      - met on commit 1b18e82. The gain margin is at least 13.19 dB (tt, 2.4 V) over the three corners and the three input common modes, the loop gain's highest point past the crossover is -13.0 dB or lower, and no point rises back through 0 dB (``ac --corner tt,ss_cold,ff_hot --at input_cm=1.3,1.8,2.4``). Before, the peak was -4.9 dB at 84 MHz at tt. ``step --corner C`` gives a 20 mV step with 1.84, 0.70 and 4.25 % of overshoot at tt, ss_cold and ff_hot, settling to 1 % in 107, 85 and 93 ns, with a single peak in the edge's slope (five on the old cell, from the resonance). The powerup bench ran to its end with the new cells
+   * - R27
+     - the noise estimate drops the chop_ota flicker that chopping folds back to 10 kHz
+     - leaves the noise row with 4 % of margin and the figure untrue
+     - count the folded flicker; take the margin first where it costs no C_swap
+     - noise.py with a test of a known 1/f corner; the noise row at tt; input_charge at every corner
+     - met on commit 329647f. The noise bench sweeps .noise from 10 kHz to 510 kHz and adds each chop_ota device's flicker at kF_CH ± 10 kHz (k = 1, 3, 5) with a weight of (2/kπ)², taken through the 10 kHz path by the ratio of the device's own thermal noise at 10 kHz and there. On the cells of 59abd5d this gives 23.8 nV/rtHz at tt. With f_x lowered to about 4.9 kHz (cor_ota's degeneration 4 × 95 um), the chop_ota pair at 8.4/1.34 (11.3 um² a side) and its sinks at L 16 um, ``noise --corner tt`` gives 20.7 nV/rtHz (an estimate from .noise): main_amp 13.0, chop_ota 15.2 (white 9.4, folded flicker 11.9), input switches 4.8. ``input_charge --corner tt,ss_cold,ff_hot`` gives a worst c_swap of 23.5, 23.3 and 24.3 fF, within the 25 fF aimed at. The three attempts, with their noise, c_swap and settling, are in doc/design_failures.md
+   * - R28
+     - the trim range does not cover the channels' tail mismatch, and a trim made at one temperature drifts
+     - blocks imd_after_trim on an unlucky sample
+     - size the tail mirrors for matching, so that ±3σ of the ratio lies inside the bus span and the drift stays within half a step
+     - trim_match, a fixed-seed DC Monte Carlo of both channels with the bias, read by ``python3 -m lemfill.trim_match``
+     - open. ``trim_match --corner tt,ss_cold,ff_hot --samples 200`` (commit a95d97a, tail mirror as now) gives a tail-ratio sigma of 2.10, 2.90 and 1.62 % and a gm-ratio sigma of 1.26, 1.74 and 0.97 %, so 3σ leaves the -4.0 to +3.5 % span by 5.4 % at ss_cold, and the drift sigma from tt is 0.81 % to ss_cold and 0.48 % to ff_hot against the 0.25 % half-step. A tail mirror and trim units at L 8 um (same W/L) gave 0.57, 0.71 and 0.47 % and a drift sigma of 0.14 and 0.10 %, but were not taken, because MNB0's gate also biases the 2 um mirrors MNB1, MNB2, MNCT and MNCT2 (doc/design_failures.md). The bias outputs add 0.4 to 0.5 % of the sigma
+   * - R29
+     - the benches reach inside fill_channel by schematic names that the extraction changes
+     - blocks the drawn channel's re-simulation; can pass a record without its skew
+     - nets that benches read are fill_channel nets; every probe and alter that finds nothing fails the run
+     - a misspelled alter path; tests of the scripts; each bench on the extracted channel once drawn
+     - partly met. chop_ota brings its CMFB gate out as port cmfb on the channel net ota_cmfb, which cmfb and channel_gm read. The buffer run keeps the skewed devices in one group, reads each delvto back into skews.txt, and settle and offset fail on a missing or differing read-back (tests/test_settle.py, tests/test_offset.py). A scratch deck with a misspelled main-pair path failed in ngspice and in lemfill.settle (commit 31acf9b). noise.py fails when it finds no chop_ota device and also takes flattened names (xota_xmip). ``cmfb --corner tt`` gives 64.0 deg and channel_gm 97.3 uS with margins of 73.7 and 64.0 deg (commit 329647f). The run on the extracted channel waits for the layout and stands in signoff/pending
+   * - R30
+     - in reset the loop integrates channel 2's own offset
+     - costs recovery time after a long reset
+     - reset holds the integrator: channel 1's select and channel 2's deselect have their own registers and level shifters, and in reset neither channel is on the integrator
+     - reset_recovery: 300 us of reset at ss_cold with channel 2's pair skewed by 10 mV; ``make test-rtl``; phases
+     - met on commit 6305579. Before the change, ``reset_recovery --corner ss_cold`` (commit 0ff5942) took the integrator's output difference to 1.33 V and needed 281.3 us from the release to within 20 uV, over the 250 us of offset_settling. With the hold it needs 111.3 us, leaves 0.80 uV 250 us after the release, and the integrator moves by 6.7 mV in reset. ``make test-rtl`` passes 2480 checks, among them both selects off through reset and until the first falling edge after it, and reports 12 failures with off2 low in reset. phases gives 0 slots off the table and a select skew of 10, 14 and 20 ps at tt, ss_cold and ff_hot
+   * - R31
+     - four lesser points: PSRR without mismatch, main_amp without wire loads, cor_ota_dc away from the integrator's common mode, an output range never measured
+     - costs truth of stated figures
+     - DC PSRR with the clock running; wire loads on main_amp; cor_ota_dc driven by the integrator; the output range measured
+     - offset at two supplies; ac and main_amp_ac; cor_ota_dc; output_range
+     - met, recorded. ``offset --corner tt --samples 3 --at vdd=3.2,3.4`` with ``lemfill.psrr`` gives 129.5, 134.5 and 137.3 dB on samples 1 to 3, on the cells of 59abd5d, where the shifts of 0.03 to 0.07 uV are 3 to 7 times the resolution of the period means. main_amp carries 13 wire loads from a 260 um by 155 um floorplan, and ac still gives at least 4.67 MHz, 64.6 deg and 13.34 dB of gain margin (commit 0c80b49). cor_ota_dc now drives cor_ota from the integrator at 1.612, 1.766 and 1.474 V, and on commit 0b7746c the worst tail margin over ±5 mV of correction is 0.215, 0.376 and 0.042 V at tt, ss_cold and ff_hot, which is thin at ff_hot after the longer degeneration asked ±0.41 V. output_range reads 0.45 to 2.90 V at tt, 0.37 to 2.70 V at ss_cold and 0.59 to 3.10 V at ff_hot (open-loop gain within 6 dB, commit f5ace43), and the pin table now gives 0.6 V to avdd - 0.5 V
 
 Crossings
 ---------

@@ -166,3 +166,30 @@ Three other cuts were not made:
 ## Macro operating point failed with the snubber's resistor on gate_n
 
 After main_amp's snubber and the new cor_ota and chop_ota were joined, the operating point of the macro failed at some points with "Transient op failed, timestep too small", every node at nan: the settle bench at ss_cold, the ac bench at tt and 2.4 V and at ss_cold at every input common mode, and the crossing of ff and 3.0 V at 1.3 V. Taking RDN and CDN out of the netlist made the failing point at tt converge. RDN sat between gate_n and damp_n, a node that only RDN holds at DC, and with RDN placed on the vss side of CDN (the same series RC) every point converged on KLU. The default solver still failed at ss_cold, so the frozen benches that run .ac or a transient (ac, step, cmfb) now use KLU, as the buffer run and the powerup macro deck do, and all four frozen benches give the operating point a first guess with .nodeset on the integrator's inputs and outputs. The noise bench keeps the default solver, because KLU breaks .noise, and converges at tt, where its row is taken. The settle bench's operating point at ss_cold, with the integrator held by .ic, converged once the buffer run used KLU and not before.
+
+## Noise estimate without the chop_ota's folded flicker
+
+lemfill/noise.py dropped all of channel 1's chop_ota flicker, as if chopping moved it out of band. The pair's flicker corner sits near 250 kHz, above F_CH, and the output chopper folds the OTA's noise at kF_CH ± 10 kHz back to 10 kHz with a weight of (2/kπ)². The noise bench now sweeps .noise from 10 kHz to 510 kHz in steps of 20 kHz and adds each chop_ota device's flicker at those points for k = 1, 3 and 5. A device's flicker at f is taken through the 10 kHz path by the ratio of its own thermal noise at 10 kHz and at f, since both sources sit across the same terminals. On the cells of commit 59abd5d the counted figure is 23.8 nV/rtHz at tt (folded flicker 15.9, white 11.1), against the 17.7 printed before. The pair gave 88 % of the OTA's flicker.
+
+We took the margin back in three attempts (noise bench at tt, input_charge at tt, schematic):
+
+| Attempt | Change | en_10k (nV/rtHz) | c_swap (fF) | settle at ss_cold |
+|---|---|---|---|---|
+| 0 | cells of 59abd5d, folded flicker counted | 23.8 | 20.0 | 121.3 us, 1.02 uV |
+| 1 | cor_ota degeneration 4 × 115 um, f_x 4.1 kHz | 20.0 | 20.0 | 211.3 us, 11.9 uV |
+| 2 | degeneration 4 × 95 um, f_x 4.9 kHz; CMFB sources 2/4, sinks 4/16 | 21.3 | 20.0 | 181.3 us, 4.41 uV |
+| 3 | as 2 with the CMFB sources back at 1/2, pair 8.4/1.34 (11.3 um² a side) | 20.7 | 23.5 | 181.3 us, 4.85 uV |
+
+Attempt 1 met the noise aim but left the settling with 16 % of margin and a residual of 11.9 uV, because the loop settles more slowly than 1/f_x alone predicts. In attempt 2 the four times larger CMFB sources put four times the gate on vcmfb, and channel_gm's CMFB margins fell to 47.8 and 36.2 deg (74.1 and 64.6 before), so they went back to 1/2. Lowering f_x also raises main_amp's share at 10 kHz (12.4 to 13.0 nV/rtHz), since less of the main path's own noise is corrected there. Attempt 3 is the landed one.
+
+## Recovery from a long reset
+
+In reset ch1, ch2 and sel were low, so channel 2 drove the integrator with both choppers static and the loop followed that OTA's own offset. The reset_recovery record (300 us of reset at ss_cold, channel 2's input pair skewed by 10 mV) took the integrator's output difference to 1.33 V, and the period-mean offset needed 281.3 us from the release to stay within 20 uV, with 61.4 uV left 250 us after the release (commit 0ff5942). The phase generator now has one register and one level shifter for each channel's select. on1 selects channel 1 and off2 deselects channel 2, both take ch1 XOR ch2 on the falling edge while running, and in reset on1 is low and off2 high, so both channels sit on their replicas and the integrator holds. The same record then gives 111.3 us and 0.80 uV, with the integrator within 6.7 mV of its start through the reset.
+
+A first cut drove channel 2's select from the true output of a second shifter whose input was the inverse of channel 1's. The phases bench then read 773 ps between on1 and on2 at a handover at ss_cold (40 ps at tt, 183 ps at ff_hot), because a rising output of one shifter was timed against a falling output of the other, and that skew has the same sign at both handovers, which folds at 4 F_CH. Both shifters now take the same input, and channel 2 takes its select from the complementary output, so that a handover is timed by out against out_b of two equal shifters: 10, 14 and 20 ps at tt, ss_cold and ff_hot.
+
+With the two shifters the handover bench's operating point failed at ss_cold ("timestep too small"). The bench now runs on KLU, as the macro benches do.
+
+## Tail mirror at L 8 um not taken
+
+A tail mirror and trim units lengthened from L 2 um to 8 um at the same W/L (16 times the gate area) brought the trim_match Monte Carlo's tail-ratio sigma at ss_cold from 2.90 % to 0.71 % and its drift sigma from tt from 0.81 % to 0.14 %. MNB0's gate also biases MNB1, MNB2, MNCT and MNCT2, which stayed at L 2 um, and the longer MNB0 raised that gate by 11.3 mV at ss_cold. The channel's supply current there rose from 58.8 to 70.8 uA and its free output common mode from 1.527 to 1.649 V. The change was not taken. Those mirrors need the same length, or the tail needs a reference of its own, and the 16 times larger gate on each ib node needs a bias start-up run.
