@@ -11,7 +11,7 @@ Lemfill is a chopper-stabilized precision operational amplifier hard macro for I
        │ │                                ├─► (Gm + 2×40 pF)
        └─┴─►ichop─chop_ota─ochop─fill_mux─┘
             fill_channel 2 (trim[3:0])
- clk, rst_n ─► phase_gen (1.2 V) ─► level_shifter ×9 ─► ch1, ch2, sel, short1, short2, trim (3.3 V)
+ clk, rst_n ─► phase_gen (1.2 V) ─► level_shifter ×10 ─► ch1, ch2, on1, on2, short1, short2, trim (3.3 V)
  bias (self-biased, start-up) ─► 10 uA to every block
 ```
 
@@ -23,14 +23,14 @@ Lemfill is a chopper-stabilized precision operational amplifier hard macro for I
 | dvdd | supply | 1.08 to 1.32 V | phase generator and level-shifter inputs |
 | vss | ground | 0 V | one ground for both supplies |
 | inp, inn | input | 1.3 V to avdd - 0.6 V | amplifier inputs |
-| out | output | 0.2 V to avdd - 0.2 V | amplifier output, 20 pF load |
+| out | output | 0.6 V to avdd - 0.5 V | amplifier output, 20 pF load; the range over which main_amp's open-loop gain stays within 6 dB of its mid-supply value, set by ff_hot (output_range) |
 | clk | input | dvdd CMOS | 400 kHz clock |
 | rst_n | input | dvdd CMOS | asynchronous reset of the phase generator, active low |
 | trim3 to trim0 | input | dvdd CMOS, static | tail trim of channel 2, code 8 nominal |
 
 ## Status and results
 
-The whole buffer is joined at transistor level in spice/lemfill.spice: the bias, the main amplifier, two fill-in channels (input chopper, chop_ota, output chopper and fill_mux each), the integrator, the correction OTA, nine level shifters and the phase generator. The phase generator runs in ngspice as a d_cosim of its RTL under Icarus (spice/phase_gen_cosim.spice, subcircuit phase_gen), each output through the kit's sg13g2_buf_1 at dvdd. For .ac, .noise and the step bench, spice/phase_gen_frozen.spice holds the same outputs in slot 1 through the same buffers. No ideal source, switch or amplifier sits in or between the blocks.
+The whole buffer is joined at transistor level in spice/lemfill.spice: the bias, the main amplifier, two fill-in channels (input chopper, chop_ota, output chopper and fill_mux each), the integrator, the correction OTA, ten level shifters and the phase generator. The phase generator runs in ngspice as a d_cosim of its RTL under Icarus (spice/phase_gen_cosim.spice, subcircuit phase_gen), each output through the kit's sg13g2_buf_1 at dvdd. For .ac, .noise and the step bench, spice/phase_gen_frozen.spice holds the same outputs in slot 1 through the same buffers. No ideal source, switch or amplifier sits in or between the blocks.
 
 The table gives the worst figure of each row over the corners, input common modes and samples that the row names, from the `.ci/run` of commit 1b18e82 in a fresh clone with an empty HOME (`signoff run signoff/lemfill.toml`, schematic). That run ended SIGNOFF OPEN, with only the model, the logic rows and the drawn channel pending. Every figure is from the schematic, since no layout is drawn yet. gain_margin and second_crossings are the project's own rows.
 
@@ -59,9 +59,9 @@ The output ripple at F_CH, which the period means remove, is 0.52 to 1.28 mV fro
 
 The benches are these:
 - ac (benches/ac.sp) breaks the buffer's loop at DC with 1e15 H and 1e6 F, so the offset loop finds its own operating point, and reads the loop from 1 mHz on KLU. A sweep of 200 points a decade from 1 MHz to 1 GHz goes to lemfill/loop.py, which prints the gain margin at every -180 deg crossing above the unity-gain frequency, the loop gain's highest point there and the number of second crossings. A second run grounds the integrator's outputs through 1 F for the main path alone, which gives the stabilization path's gain over the main path and their crossover f_x. A third run drives avdd instead of the input. The gain-margin rows take the bench at 1.3, 1.8 and 2.4 V input.
-- settle and offset (benches/settle.sp, benches/offset.sp) share benches/buffer_run.spice. The buffer into 20 pF runs for 250 us with the 400 kHz clock, and the integrator's outputs and inputs are held at their common modes through the operating point, so the loop settles from the whole offset. settle alters the delvto of one main input device by 2 mV, and offset runs eight fixed-seed mismatch samples. The offset is taken as means over whole chopping periods aligned to ch1 edges (lemfill/periods.py). The buffer run also takes skews of the integrator and replica pairs for the review runs. It sets xtrtol=7, since ngspice lowers trtol to 1 for a deck with XSPICE devices, takes a maximum step of 100 ns between the clock edges, and uses KLU.
-- noise (benches/noise.sp, lemfill/noise.py) is an estimate from .noise with the phases frozen. The chopped OTA that drives the integrator counts without its flicker sources, because chopping moves its flicker noise to F_CH. The figure leaves out the 1 kOhm source, which the bench prints as well. It keeps the default solver, because KLU breaks .noise.
-- cmfb (benches/cmfb.sp) breaks each common-mode loop of the frozen buffer at its sensed nodes with two current injections, one into the sensed nodes and one into the CMFB gate, and takes the loop as the product of the two transfers.
+- settle and offset (benches/settle.sp, benches/offset.sp) share benches/buffer_run.spice. The buffer into 20 pF runs for 250 us with the 400 kHz clock, and the integrator's outputs and inputs are held at their common modes through the operating point, so the loop settles from the whole offset. settle alters the delvto of one main input device by 2 mV, and offset runs eight fixed-seed mismatch samples. The offset is taken as means over whole chopping periods aligned to ch1 edges (lemfill/periods.py). The buffer run also takes skews of the integrator and replica pairs for the review runs. It reads every altered delvto back into skews.txt, and lemfill.settle and lemfill.offset fail when a read-back is missing or differs, since an alter of a device that does not exist only prints an error. It sets xtrtol=7, since ngspice lowers trtol to 1 for a deck with XSPICE devices, takes a maximum step of 100 ns between the clock edges, and uses KLU.
+- noise (benches/noise.sp, lemfill/noise.py) is an estimate from .noise with the phases frozen, swept from 10 kHz to 510 kHz in steps of 20 kHz. Chopping multiplies the chop_ota's own noise by a square wave, so 10 kHz receives the sum over odd k of (2/kπ)² times its noise at kF_CH - 10 kHz and kF_CH + 10 kHz. White noise passes unchanged, but the pair's flicker corner lies near 250 kHz, above F_CH. The estimate therefore takes channel 1's chop_ota without its flicker at 10 kHz and adds each of its devices' flicker at kF_CH ± 10 kHz for k = 1, 3 and 5, weighted by (2/kπ)². A device's flicker there is taken through the 10 kHz path by the ratio of its own thermal noise at 10 kHz and at that point, since both sources sit across the same terminals. Every other device counts whole. The figure leaves out the 1 kOhm source, which the bench prints as well. It keeps the default solver, because KLU breaks .noise.
+- cmfb (benches/cmfb.sp) breaks each common-mode loop of the frozen buffer at its sensed nodes with two current injections, one into the sensed nodes and one into the CMFB gate, and takes the loop as the product of the two transfers. The chop_ota's CMFB gate is its port cmfb, on the channel's net ota_cmfb, so that the probe keeps its name in the channel's extraction.
 - step (benches/step.sp, lemfill/step.py) drives a 20 mV step up and down into the frozen buffer through the 1 kOhm source and prints the overshoot, the settling time to 1 % and the number of peaks in the edge's slope, which a local resonance raises above one. No row reads it.
 - powerup is a command, `python3 -m lemfill.powerup`, that runs the two decks in benches/powerup. The first ramps avdd and dvdd in 1 us with the clock running and runs the macro for 43 us. It reads each bias output as the drain current of its output device, and averages the current of both supplies over the two whole chopping periods from 22.5 us. The second deck holds two copies of the bias, loaded by the ib diodes of the blocks that they feed. One sees a 1 ms ramp of avdd. The other starts at full supply with vbp held at avdd and vbn at vss by two kit devices that a bench source turns off at 2 us, so only the start-up branch can start the loop. t_start_us is the worst of the three starts, each timed to the last moment at which an output lies outside 2 % of its final value.
 
@@ -69,7 +69,24 @@ The frozen benches give the operating point a first guess for the integrator's n
 
 The fault tests/faults/bias_startup_open.patch leaves the bias's start-up branch unconnected. With it the forced-zero start never happens, t_start_us reads 1038 us at every corner, and `signoff run` catches it on bias_startup.
 
-The phase generator passes its Icarus bench (`make test-rtl`: 2104 checks passed, 0 failed, no unknown output after reset), which releases reset in both clock phases and 1 ns either side of each edge and checks ch1, ch2, sel, short1 and short2 in every slot. The two stretch rows gate nothing.
+The phase generator passes its Icarus bench (`make test-rtl`: 2480 checks passed, 0 failed, no unknown output after reset), which releases reset in both clock phases and 1 ns either side of each edge and checks ch1, ch2, on1, off2, short1 and short2 in every slot. The two stretch rows gate nothing.
+
+## Reset
+
+In reset ch1 and ch2 are low and neither channel drives the integrator, so it holds its correction. Each channel has its own select: on1 selects channel 1 and off2 deselects channel 2. Both are registered from ch1 XOR ch2 on the falling clock edge, so while running they are equal, and channel 2 takes its select (on2) from the complementary output of its level shifter. A handover is thus timed by out against out_b of two equal shifters. In reset on1 is low and off2 high, and both channels stay on their replicas until the first falling edge after the release. The reset_recovery record (300 us of reset at ss_cold with channel 2's input pair skewed by 10 mV, schematic, commit 6305579) gives 111.3 us from the release to within 20 uV and 0.80 uV left after 250 us. With channel 2 on the integrator in reset, as before, it took 281.3 us.
+
+| Slot | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| clock edge | rise | fall | rise | fall | rise | fall | rise | fall |
+| ch1 | 1 | 1 | 1 | 1 | 0 | 0 | 0 | 0 |
+| ch2 | 0 | 0 | 1 | 1 | 1 | 1 | 0 | 0 |
+| on1, off2 (channel 1 on the integrator) | 0 | 1 | 1 | 0 | 0 | 1 | 1 | 0 |
+| short1 | 0 | 0 | 0 | 1 | 0 | 0 | 0 | 1 |
+| short2 | 0 | 1 | 0 | 0 | 0 | 1 | 0 | 0 |
+
+## Power-supply rejection
+
+Two DC PSRR figures are given. The psrr_dc row is the ac bench's figure, from avdd on the frozen buffer without mismatch, which has no supply-dependent offset. A frozen .ac of a mismatch sample understates the rejection instead (82.6 to 98.0 dB on three samples at tt), because with the chopper frozen the chop_ota's supply-dependent offset stays at DC, where chopping moves it to F_CH. The DC PSRR of a die is recorded with the clock running, from the offset bench's period-mean offset of each mismatch sample at avdd = 3.2 V and 3.4 V (`signoff sim signoff/lemfill.toml offset --corner tt --samples 3 --at vdd=3.2,3.4`, then `python3 -m lemfill.psrr`, on the cells of commit 59abd5d): 129.5, 134.5 and 137.3 dB on samples 1 to 3. Those offsets move by 0.03 to 0.07 uV, 3 to 7 times the resolution of the period means, so the record shows at least about 130 dB.
 
 ![Period-mean offset of the settle bench at tt, from the settle run at tt of the CI of commit 6befe0b, drawn by lemfill.settle as make sim does](doc/settle_tt.png)
 
@@ -92,7 +109,7 @@ On the same machine the long runs of fb357c8 took 21.6 CPU minutes (settle at tt
 
 ## Block results
 
-Schematic figures from `signoff sim signoff/lemfill.toml BENCH --corner tt,ss_cold,ff_hot`, one run each, on commit 1b18e82 with the commits after it changing no cell. They judge no row of the specification.
+Schematic figures from `signoff sim signoff/lemfill.toml BENCH --corner tt,ss_cold,ff_hot`, one run each. bias_start, level_shifter and integrator_ac are from commit 1b18e82, whose cells they run are unchanged since, main_amp_ac from commit 0c80b49 (main_amp with its wire loads), output_range from f5ace43, cor_ota_dc from 0b7746c and the others from the cells of commit 329647f. They judge no row of the specification.
 
 | Bench | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -100,49 +117,54 @@ Schematic figures from `signoff sim signoff/lemfill.toml BENCH --corner tt,ss_co
 | bias_start | start-up after avdd at 90 % (us) | 0.19 | 0.27 | 0 (settled before 90 %) |
 | bias_start | supply current, seven outputs (uA) | 78.7 | 59.0 | 107.0 |
 | main_amp_ac | open-loop gain (dB) | 129.5 | 131.5 | 123.7 |
-| main_amp_ac | unity-gain frequency into 20 pF (MHz) | 5.98 | 5.85 | 6.18 |
-| main_amp_ac | phase margin (deg) | 68.1 | 69.8 | 65.7 |
-| main_amp_ac | gain margin, and the loop gain's highest point past the crossover (dB) | 16.0, -16.0 | 16.0, -16.0 | 16.6, -16.6 |
+| main_amp_ac | unity-gain frequency into 20 pF (MHz) | 5.98 | 5.86 | 6.19 |
+| main_amp_ac | phase margin (deg) | 68.1 | 69.7 | 65.6 |
+| main_amp_ac | gain margin (dB) | 16.1 | 16.2 | 16.7 |
 | main_amp_ac | supply current with the 10 uA bench reference (uA) | 517.4 | 502.1 | 527.2 |
 | level_shifter | skew of out against out_b at avdd/2, worse crossing (ps) | 13 | 15 | 18 |
 | level_shifter | delay from the input buffer to out, worse edge (ns) | 1.155 | 2.058 | 1.068 |
 | level_shifter | avdd plus dvdd current at 400 kHz toggling (uA) | 0.58 | 0.52 | 0.67 |
 | phases | slots off the timing table, 20 slots after reset | 0 | 0 | 0 |
-| phases | sel against sel_b skew at a handover (ps) | 12 | 14 | 17 |
+| phases | channel selects on in reset | 0 | 0 | 0 |
+| phases | on1 against on2 skew at a handover (ps) | 10 | 14 | 20 |
 | integrator_ac | open-loop gain at 1 Hz (dB) | 81.9 | 81.4 | 81.7 |
 | integrator_ac | differential output swing within 3 dB of that gain (± V) | 0.85 | 0.60 | 1.10 |
 | integrator_ac | output common mode (V) | 1.612 | 1.766 | 1.474 |
 | integrator_ac | CMFB phase margin (deg) | 65.4 | 68.7 | 61.3 |
 | integrator_ac | supply current (uA) | 61.1 | 45.4 | 83.5 |
-| cor_ota_dc | gm_cor at zero input (uS) | 9.50 | 8.71 | 10.49 |
-| cor_ota_dc | gm_cor at ±0.3 V over its centre value | 0.997 | 0.995 | 1.000 |
-| cor_ota_dc | each tail (uA) | 6.45 | 4.81 | 8.79 |
+| cor_ota_dc | input common mode, from the integrator (V) | 1.612 | 1.766 | 1.473 |
+| cor_ota_dc | gm_cor at zero input (uS) | 7.69 | 7.07 | 8.53 |
+| cor_ota_dc | gm_cor at +0.3 V over its centre value | 1.000 | 0.998 | 1.006 |
+| cor_ota_dc | each tail (uA) | 6.45 | 4.82 | 8.78 |
 | cor_ota_dc | current from avdd, its own and its tails' (uA) | 19.4 | 14.5 | 26.4 |
-| cor_ota_dc | buffer offset shift at +0.33 V and -0.33 V (mV) | -5.03, +5.03 | -5.13, +5.13 | -4.92, +4.92 |
-| cor_ota_dc | buffer's gm1 (mS) | 0.624 | 0.560 | 0.704 |
-| cor_ota_dc | f_x with gm_ota = 100 uS and C_int = 40 pF (kHz) | 6.06 | 6.19 | 5.93 |
-| channel_gm | chop_ota gm, outputs held at 1.6 V (uS) | 98.4 | 89.5 | 109.8 |
-| channel_gm | gm at 1.3 V and 2.3 V input common mode (uS) | 94.7, 100.9 | 85.1, 92.5 | 106.2, 112.1 |
+| cor_ota_dc | integrator output difference for ±5 mV of buffer offset (V) | 0.405 | 0.396 | 0.412 |
+| cor_ota_dc | worst tail Vds over its saturation voltage over ±5 mV (V) | 0.215 | 0.376 | 0.042 |
+| cor_ota_dc | buffer's gm1 (mS) | 0.623 | 0.560 | 0.702 |
+| cor_ota_dc | f_x with gm_ota = 100 uS and C_int = 40 pF (kHz) | 4.91 | 5.03 | 4.83 |
+| channel_gm | chop_ota gm, outputs held at 1.6 V (uS) | 97.3 | 88.1 | 108.9 |
+| channel_gm | gm at 1.3 V and 2.3 V input common mode (uS) | 93.6, 99.9 | 83.8, 91.1 | 105.4, 111.2 |
 | channel_gm | tail trim step, codes 0 to 15 (% a code) | 0.495 | 0.495 | 0.495 |
-| channel_gm | free output common mode at 1.8 V input (V) | 1.590 | 1.527 | 1.667 |
-| channel_gm | free output common mode at 1.3 V and 2.3 V input (V) | 1.620, 1.568 | 1.555, 1.505 | 1.698, 1.643 |
-| channel_gm | CMFB phase margin into 0.1 pF a side, into the replica (deg) | 74.1, 64.6 | 75.7, 64.7 | 72.5, 63.8 |
-| channel_gm | swapped node capacitance, input chopper plus chop_ota (fF) | 33.3 | 30.0 | 35.5 |
-| channel_gm | output node capacitance, OTA to multiplexer (fF) | 18.2 | 17.9 | 18.8 |
+| channel_gm | free output common mode at 1.8 V input (V) | 1.589 | 1.526 | 1.665 |
+| channel_gm | free output common mode at 1.3 V and 2.3 V input (V) | 1.619, 1.567 | 1.555, 1.504 | 1.696, 1.641 |
+| channel_gm | CMFB phase margin into 0.1 pF a side, into the replica (deg) | 73.7, 64.0 | 75.4, 64.2 | 72.1, 63.3 |
+| channel_gm | swapped node capacitance, input chopper plus chop_ota (fF) | 38.3 | 34.7 | 40.8 |
+| channel_gm | output node capacitance, OTA to multiplexer (fF) | 18.3 | 18.0 | 18.9 |
 | channel_gm | input switch resistance at 1.3, 1.8 and 2.3 V (kOhm) | 2.5, 3.6, 7.8 | 2.6, 6.2, 8.1 | 2.5, 3.0, 4.3 |
 | channel_gm | channel supply current, of which the replica (uA) | 82.5, 21.5 | 58.8, 16.1 | 116.3, 29.3 |
-| input_charge | swapped capacitance c_swap at 1.37, 1.8 and 2.23 V input, worse edge (fF) | 18.6, 20.0, 19.7 | 18.4, 20.1, 18.5 | 19.0, 20.2, 20.7 |
-| input_charge | edge charge that does not follow v_d, worst (fC) | 0.0005 | 0.0028 | -0.0021 |
+| input_charge | swapped capacitance c_swap at 1.37, 1.8 and 2.23 V input, worse edge (fF) | 22.2, 23.5, 23.1 | 22.0, 23.3, 22.1 | 22.7, 23.8, 24.3 |
+| input_charge | edge charge that does not follow v_d, worst (fC) | 0.0006 | 0.0041 | -0.0023 |
 | input_charge | 5 um by 5 um cap_cmim in place of chop_ota, read back against its value (fF) | 39.06 / 38.30 | 42.57 / 42.04 | 35.20 / 34.56 |
-| handover | sel against sel_b skew at the multiplexers, worst of four edges (ps) | 22 | 17 | 30 |
-| handover | handover charge over the signal current, to channel 2 and to channel 1 (ps) | -7.6, -2.2 | -6.3, -8.1 | -8.9, -4.8 |
-| handover | that charge (fC) | -0.030, -0.009 | -0.022, -0.029 | -0.039, -0.021 |
-| handover | charge lost through the short at hand-away over the signal current, worse channel (ps) | -0.56 | 23.98 | -0.11 |
-| handover | signal current (uA) | 3.91 | 3.54 | 4.37 |
+| handover | on1 against on2 skew at the multiplexers, worst of four edges (ps) | 27 | 23 | 32 |
+| handover | handover charge over the signal current, worse channel (ps) | -7.9 | -9.6 | -10.1 |
+| handover | charge lost through the short at hand-away over the signal current, worse channel (ps) | -0.65 | -1.83 | -0.13 |
+| handover | signal current (uA) | 3.87 | 3.49 | 4.34 |
+| output_range | lowest and highest output with the open-loop gain within 6 dB of mid-supply (V) | 0.45, 2.90 | 0.37, 2.70 | 0.59, 3.10 |
+| trim_match | tail ratio of channel 2 over channel 1, sigma over 200 samples (%) | 2.10 | 2.90 | 1.62 |
+| trim_match | drift of each sample's tail ratio from tt, sigma (%) | | 0.81 | 0.48 |
 
-The bias outputs move by -25 % and +36 % over the corners, which the blocks that mirror them must tolerate. The main_amp bench leaves cor_p and cor_n open. In cor_ota_dc, a positive V(in_p) - V(in_n) of cor_ota draws more current from cor_p and lowers the buffer's output, and a current into the integrator's in_p (out of in_n) raises out_p - out_n. The integrator's output common mode comes from a two-diode reference, so it moves from 1.77 V at ss_cold to 1.47 V at ff_hot. f_x in cor_ota_dc uses the buffer's measured gm1, which follows the bias, so it hardly moves over the corners. The 100 uS of gm_ota in that figure is the nominal value, not a simulation.
+The bias outputs move by -25 % and +36 % over the corners, which the blocks that mirror them must tolerate. The main_amp bench leaves cor_p and cor_n open. cor_ota_dc drives cor_ota from the integrator, at the integrator's own output common mode, with cor_ota's outputs wired as in the macro. The tail margin is Vds over the model's saturation voltage, worst over the ±5 mV correction range, and it is thin at ff_hot (42 mV), where the longer degeneration asks ±0.41 V of the integrator. A current into the integrator's in_p (out of in_n) raises out_p - out_n. The integrator's output common mode comes from a two-diode reference, so it moves from 1.77 V at ss_cold to 1.47 V at ff_hot. f_x in cor_ota_dc uses the buffer's measured gm1, which follows the bias, so it hardly moves over the corners. The 100 uS of gm_ota in that figure is the nominal value, not a simulation. trim_match holds the bias and both channels at code 8, and its Monte Carlo (200 fixed-seed samples, read by `python3 -m lemfill.trim_match`) is on commit a95d97a, whose tail mirrors are those of now: 3 sigma of the ratio leaves the trim span of -4.0 % to +3.5 % at ss_cold, which stands open in signoff/pending.
 
-The chop_ota input device is two fingers of 3.75 um by 1.2 um, 9 um2 of gate a side. Its swapped node figure in channel_gm is a 10 MHz probe of one node, which includes a few fF of the inputs seen through the closed switch. The wiring on the OTA side, not drawn yet, comes on top of it.
+The chop_ota input device is two fingers of 4.2 um by 1.34 um, 11.3 um2 of gate a side. Its swapped node figure in channel_gm is a 10 MHz probe of one node, which includes a few fF of the inputs seen through the closed switch. The wiring on the OTA side, not drawn yet, comes on top of it.
 
 The input_charge bench toggles the input chopper of one channel, whose outputs drive the integrator, from a level shifter at +10 mV and -10 mV, and counts the charge that the inp source delivers within 1 us of each edge. c_swap is that charge's part that follows v_d over 2 v_d, so 2 c_swap v_d is what a chopping edge draws. The plan holds c_swap at or below 40 fF a channel, and the worst reading, 20.7 fF at ff_hot and 2.23 V, is about half of that. The handover bench runs both channels at 40 mV of DC input into the integrator, with cor_ota on its outputs, sel and the shorts from level shifters in the order of the timing table, and chopping frozen. Its step is the charge that the integrator receives within 210 ns of a handover beyond the signal current times ideal windows that meet at the sel crossing, signal part only, so that negative figures mean a shorter window. It counts the loss through the short as well, which a second run with the shorts held open measures alone. Each figure stays within the plan's 50 ps at every corner. One sel level shifter drives both channels, as in the macro. The loss at ss_cold, 24.0 ps, is mostly a difference between the starting points of the bench's two transients, which the resized chop_ota's common mode leaves apart by 9 mV (doc/design_failures.md), so that figure does not yet show the loss through the short alone and stands open.
 
