@@ -1,4 +1,5 @@
 import numpy as np
+import pytest
 
 from lemfill.offset import main
 
@@ -89,28 +90,17 @@ def test_first_skew_not_applied_fails(tmp_path, capsys):
     assert PAIRS[0] in capsys.readouterr().err
 
 
-def test_missing_read_back_fails(tmp_path, capsys):
+@pytest.mark.parametrize("text, message", [
+    (f"device asked read\n{PAIRS[0]} 0 0\n{PAIRS[1]} 0\n", "no read-back"),
+    (f"device asked read\n{PAIRS[0]} 0 zero\n", "unparsed"),
+    (f"{PAIRS[0]} 0 0\n", "no header"),
+])
+def test_wrong_skews_fail(tmp_path, capsys, text, message):
     path = tmp_path / "buffer.txt"
     write_case(path, 5e-6)
-    write_skews(tmp_path, [(PAIRS[0], "0", "0"), (PAIRS[1], "0")])
+    (tmp_path / "skews.txt").write_text(text)
     assert main([str(path)]) == 1
-    assert "no read-back" in capsys.readouterr().err
-
-
-def test_garbled_skews_fail(tmp_path, capsys):
-    path = tmp_path / "buffer.txt"
-    write_case(path, 5e-6)
-    (tmp_path / "skews.txt").write_text(f"device asked read\n{PAIRS[0]} 0 zero\n")
-    assert main([str(path)]) == 1
-    assert "unparsed" in capsys.readouterr().err
-
-
-def test_skews_without_header_fail(tmp_path, capsys):
-    path = tmp_path / "buffer.txt"
-    write_case(path, 5e-6)
-    (tmp_path / "skews.txt").write_text(f"{PAIRS[0]} 0 0\n")
-    assert main([str(path)]) == 1
-    assert "no header" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
 
 
 def test_missing_skews_file_fails(tmp_path, capsys):

@@ -1,4 +1,5 @@
 import numpy as np
+import pytest
 
 from lemfill.settle import main
 
@@ -43,28 +44,17 @@ def test_missing_waveform_fails(tmp_path):
     assert main([str(tmp_path / "absent.txt")]) == 1
 
 
-def test_skew_not_applied_fails(tmp_path, capsys):
+@pytest.mark.parametrize("line, message", [
+    (f"{MAIN} 0.002 0", "holds delvto 0 where 0.002 was asked"),
+    (f"{MAIN} 0.002 0.001", "holds delvto 0.001"),
+    (f"{MAIN} 0.002", "no read-back"),
+])
+def test_wrong_read_back_fails(tmp_path, capsys, line, message):
     path = tmp_path / "settle.txt"
     write_case(path, 30e-6)
-    write_skews(tmp_path, f"device asked read\n{MAIN} 0.002 0\n")
+    write_skews(tmp_path, f"device asked read\n{line}\n")
     assert main([str(path)]) == 1
-    assert "holds delvto 0 where 0.002 was asked" in capsys.readouterr().err
-
-
-def test_skew_read_in_place_of_another_fails(tmp_path, capsys):
-    path = tmp_path / "settle.txt"
-    write_case(path, 30e-6)
-    write_skews(tmp_path, f"device asked read\n{MAIN} 0.002 0.001\n")
-    assert main([str(path)]) == 1
-    assert "holds delvto 0.001" in capsys.readouterr().err
-
-
-def test_missing_read_back_fails(tmp_path, capsys):
-    path = tmp_path / "settle.txt"
-    write_case(path, 30e-6)
-    write_skews(tmp_path, f"device asked read\n{MAIN} 0.002\n")
-    assert main([str(path)]) == 1
-    assert "no read-back" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
 
 
 def test_missing_skews_file_fails(tmp_path, capsys):
