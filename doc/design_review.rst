@@ -156,13 +156,13 @@ The plan was reviewed before design work, by reading only, and twice more after 
      - costs the datasheet's ripple
      - a pair of 7.5/1.2 with two fingers (9 um2 a side, nine times the area) at W/L 6.25, so that gm stays near 100 uS
      - the offset bench's ripple over the eight samples
-     - improved, short of its aim. The ``.ci/run`` of commit 1b18e82 reads ripple_uv of 0.52 to 1.28 mV from peak to peak over the eight offset samples, against 0.9 to 2.9 mV with the old pair and the 1 mV aimed at. A DC Monte Carlo of the chop_ota alone (200 fixed-seed samples at tt) gives an input offset sigma of 3.3 mV against 10.9 mV before. c_swap in input_charge is 20.0, 20.1 and 20.7 fF at worst at tt, ss_cold and ff_hot (commit 3cc77c8), within 40 fF. The worst sample keeps part of its ripple from sources other than the pair, as R6 found 0.5 mV of ripple without any mismatch
+     - met. The ``.ci/run`` of commit 329647f, with the pair at 8.4/1.34 (11.3 um² a side, R27), reads ripple_uv of 0.41 to 0.90 mV from peak to peak over the eight offset samples, within the 1 mV aimed at. With the 9 um² pair the ``.ci/run`` of commit 1b18e82 read 0.52 to 1.28 mV, and with the first pair 0.9 to 2.9 mV
    * - R25
      - CI over the 30-minute aim before the drawn channel and the model
      - costs the specification's CI aim
      - the long transients at ngspice's default trtol (XSPICE devices lower it to 1 unless xtrtol is set), a 100 ns maximum step between clock edges, KLU, and a power-up macro run of 43 us
      - CPU minutes of every bench and the wall time of the whole of CI
-     - measured, short of its aim. The ``.ci/run`` of commit 1b18e82 took 28.6 minutes on 8 cores and 164 CPU minutes, against the 25 minutes and 150 CPU minutes aimed at, on a machine where the old settle run at tt took 21.6 CPU minutes. On that machine each settle or offset run now takes 11.2 to 12.9 CPU minutes and each powerup run about 4, against 21.6 to 32.5 and 6 to 8.4 before. The README gives each bench's CPU minutes
+     - met on this machine. The ``.ci/run`` of commit 329647f took 14.0 minutes on 8 cores and 80 CPU minutes, against the 30 minutes and 150 CPU minutes aimed at, with each settle or offset run at about 6 CPU minutes. The same benches took 11.2 to 12.9 CPU minutes a run on the machine of commit 1b18e82, where its ``.ci/run`` took 28.6 minutes and 164 CPU minutes, so a machine of that speed would take about twice as long. The cuts of the long transients (xtrtol=7, a 100 ns maximum step, KLU, a 43 us power-up macro run) are in doc/design_failures.md
    * - R26
      - the buffer's loop gain rises again near 80 MHz, which the first 0 dB crossing does not show
      - blocks every transient row and the noise fix

@@ -32,30 +32,32 @@ Lemfill is a chopper-stabilized precision operational amplifier hard macro for I
 
 The whole buffer is joined at transistor level in spice/lemfill.spice: the bias, the main amplifier, two fill-in channels (input chopper, chop_ota, output chopper and fill_mux each), the integrator, the correction OTA, ten level shifters and the phase generator. The phase generator runs in ngspice as a d_cosim of its RTL under Icarus (spice/phase_gen_cosim.spice, subcircuit phase_gen), each output through the kit's sg13g2_buf_1 at dvdd. For .ac, .noise and the step bench, spice/phase_gen_frozen.spice holds the same outputs in slot 1 through the same buffers. No ideal source, switch or amplifier sits in or between the blocks.
 
-The table gives the worst figure of each row over the corners, input common modes and samples that the row names, from the `.ci/run` of commit 1b18e82 in a fresh clone with an empty HOME (`signoff run signoff/lemfill.toml`, schematic). That run ended SIGNOFF OPEN, with only the model, the logic rows and the drawn channel pending. Every figure is from the schematic, since no layout is drawn yet. gain_margin and second_crossings are the project's own rows.
+The table gives the worst figure of each row over the corners, input common modes and samples that the row names, from the `.ci/run` of commit 329647f in a fresh clone with an empty HOME (`signoff run signoff/lemfill.toml`, schematic). That run ended SIGNOFF OPEN, with only the model, the logic rows and the drawn channel pending. Every figure is from the schematic, since no layout is drawn yet. gain_margin and second_crossings are the project's own rows.
 
 | Row | Limit | Worst value | Where | Status |
 |---|---|---|---|---|
-| open_loop_gain | ≥ 85 dB | 242.8 dB | ff_hot | met |
-| unity_gain_bandwidth | ≥ 4 MHz | 4.77 MHz | ss_cold | met on the schematic; the extracted channel is not drawn yet |
-| phase_margin | ≥ 55 deg | 64.6 deg | ff_hot | met on the schematic; the extracted channel is not drawn yet |
-| gain_margin | ≥ 10 dB | 13.19 dB | tt, 2.4 V input (1.3, 1.8 and 2.4 V at every corner) | met |
+| open_loop_gain | ≥ 85 dB | 244.4 dB | ff_hot | met |
+| unity_gain_bandwidth | ≥ 4 MHz | 4.78 MHz | ss_cold | met on the schematic; the extracted channel is not drawn yet |
+| phase_margin | ≥ 55 deg | 64.5 deg | ff_hot | met on the schematic; the extracted channel is not drawn yet |
+| gain_margin | ≥ 10 dB | 13.35 dB | tt, 2.4 V input (1.3, 1.8 and 2.4 V at every corner) | met |
 | second_crossings | 0 | 0 | every corner and input common mode | met |
-| input_offset | ≤ 20 uV | 1.03 uV | tt, sample 2 of 8 (0.04 to 1.03 uV) | met |
-| input_noise | ≤ 25 nV/rtHz | 17.7 nV/rtHz | tt, an estimate from .noise | met |
+| input_offset | ≤ 20 uV | 1.33 uV | tt, sample 6 of 8 (0.06 to 1.33 uV) | met |
+| input_noise | ≤ 25 nV/rtHz | 20.7 nV/rtHz | tt, an estimate from .noise with the chop_ota's folded flicker | met |
 | imd_after_trim | ≤ -100 dBc | not measured | | model not built, pending |
-| supply_current | ≤ 1.2 mA | 0.836 mA | tt (0.617 at ss_cold, 1.147 at ff_hot, not a row there) | met |
-| bias_startup | ≤ 20 us | 0.57 us | tt (0.52 at ss_cold, 0.56 at ff_hot) | met |
-| offset_settling | ≤ 250 us | 121.3 us | tt (141.3 at ss_cold, 101.3 at ff_hot, not a row there) | met |
-| offset_residual | ≤ 20 uV | 1.02 uV | ss_cold (0.26 at tt, 0.04 at ff_hot) | met |
-| cmfb_phase_margin | ≥ 45 deg | 63.8 deg | ff_hot | met |
+| supply_current | ≤ 1.2 mA | 0.837 mA | tt | met |
+| bias_startup | ≤ 20 us | 0.57 us | tt (0.52 to 0.57 over the corners) | met |
+| offset_settling | ≤ 250 us | 151.3 us | tt (181.3 at ss_cold, 131.3 at ff_hot, not a row there) | met |
+| offset_residual | ≤ 20 uV | 5.16 uV | ss_cold (1.70 at tt, 0.35 at ff_hot) | met |
+| cmfb_phase_margin | ≥ 45 deg | 63.3 deg | ff_hot | met |
 | spike_charge_agreement | ≤ 30 % | not measured | | model and layout not built, pending |
 | logic_bench, logic_reset | 0 | not measured in signoff | | pending; `make test-rtl` reports 0 failures and 0 unknown outputs |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | ≥ 0 ns, 0 | not measured | | flow not run, pending |
-| psrr_dc (stretch) | ≥ 100 dB | 163.6 dB | ff_hot | met |
+| psrr_dc (stretch) | ≥ 100 dB | 163.6 dB | ff_hot, frozen and without mismatch (see Power-supply rejection) | met |
 | imd_after_trim_stretch (stretch) | ≤ -110 dBc | not measured | | model not built |
 
-The output ripple at F_CH, which the period means remove, is 0.52 to 1.28 mV from peak to peak over the eight offset samples (ripple_uv in the same run), against 0.9 to 2.9 mV before the chop_ota's input pair was enlarged. Its worst, sample 4, is above the 1 mV that we aimed at. Nothing auto-zeroes the chopped OTAs, so the ripple follows their offset (an input offset sigma of about 3.3 mV from a DC Monte Carlo of the chop_ota alone) and also holds a part that does not come from the pair, 0.5 mV without any mismatch on the earlier cells.
+The ac bench's crossover f_x of the offset loop is 4.78, 4.03 and 5.83 kHz at tt, ss_cold and ff_hot at 1.8 V input in the same run. It was lowered from about 6 kHz for the noise at 10 kHz, which costs settling time (doc/design_failures.md).
+
+The output ripple at F_CH, which the period means remove, is 0.41 to 0.90 mV from peak to peak over the eight offset samples (ripple_uv in the same run), within the 1 mV that we aimed at, against 0.52 to 1.28 mV with the 9 um² chop_ota pair and 0.9 to 2.9 mV with the first pair. Nothing auto-zeroes the chopped OTAs, so the ripple follows their offset and also holds a part that does not come from the pair, 0.5 mV without any mismatch on the earlier cells.
 
 The benches are these:
 - ac (benches/ac.sp) breaks the buffer's loop at DC with 1e15 H and 1e6 F, so the offset loop finds its own operating point, and reads the loop from 1 mHz on KLU. A sweep of 200 points a decade from 1 MHz to 1 GHz goes to lemfill/loop.py, which prints the gain margin at every -180 deg crossing above the unity-gain frequency, the loop gain's highest point there and the number of second crossings. A second run grounds the integrator's outputs through 1 F for the main path alone, which gives the stabilization path's gain over the main path and their crossover f_x. A third run drives avdd instead of the input. The gain-margin rows take the bench at 1.3, 1.8 and 2.4 V input.
@@ -94,15 +96,13 @@ Two DC PSRR figures are given. The psrr_dc row is the ac bench's figure, from av
 
 ## CI time
 
-The `.ci/run` of commit 1b18e82 took 28.6 minutes on 8 cores and 164 CPU minutes (1717 s of wall time, 9833 s of user and system time). A second `.ci/run` in a fresh clone, of commit 6befe0b, whose benches and cells are those of 1b18e82 with the figure scripts' printing shared, took 27.3 minutes and 157 CPU minutes (1638 s, 9394 s), ended SIGNOFF OPEN as well and printed the same figures. This misses the 25 minutes and 150 CPU minutes that we aimed at, on a machine that ran the old benches of commit fb357c8 about 1.6 to 2 times slower than the machine of the earlier runs (21.6 CPU minutes for settle at tt against 11 to 16 for a long run then). Its eight offset samples and three settle runs take 11.2 to 12.9 CPU minutes each (ngspice's transient analysis time), about 25,000 accepted time points a run, and they come in two waves on 8 cores. A powerup run takes about 4 CPU minutes, of which the macro deck is 3.8, and the fault check repeats it at all three corners (190 s of wall time). ac, noise and cmfb take under a minute each, and ac runs 12 times (three corners, and the three input common modes of the gain-margin rows).
+The `.ci/run` of commit 329647f in a fresh clone with an empty HOME took 14.0 minutes on 8 cores and 80 CPU minutes (841 s of wall time, 4802 s of user and system time), within the 30 minutes and 150 CPU minutes aimed at. This machine ran the transients about twice as fast as the one of the earlier runs: each offset or settle run took 5.7 to 6.1 CPU minutes of transient analysis, against 11.2 to 12.9 for the same benches at commit 1b18e82, whose `.ci/run` took 28.6 minutes and 164 CPU minutes there. A later machine of the earlier speed would take about twice as long.
 
-On the same machine the long runs of fb357c8 took 21.6 CPU minutes (settle at tt) and 32.5 CPU minutes (settle at ss_cold, over its old 30-minute limit), with a 10 ns maximum step and trtol at 1. The cuts (xtrtol=7, the 100 ns maximum step, KLU and the shorter power-up macro run) take each settle or offset run to about half its time and each powerup run to about 0.4 of it, and move no figure by more than 0.01 uV (period means) or 2 % (powerup), as recorded in doc/design_failures.md.
-
-| Bench | Runs in CI | CPU minutes a run |
+| Bench | Runs in CI | CPU minutes a run (commit 329647f) |
 |---|---|---|
-| offset | 8 (tt samples) | 11.2 to 12.0 |
-| settle | 3 | 11.8 to 12.9 |
-| powerup | 3, and 3 more under the fault | about 4 |
+| offset | 8 (tt samples) | about 6 |
+| settle | 3 | about 6 |
+| powerup | 3, and 3 more under the fault | about 2 |
 | ac | 12 | under 1 |
 | noise | 1 | under 1 |
 | cmfb | 3 | under 1 |
