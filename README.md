@@ -166,7 +166,7 @@ The bias outputs move by -25 % and +36 % over the corners, which the blocks that
 
 The chop_ota input device is two fingers of 4.2 um by 1.34 um, 11.3 um2 of gate a side. Its swapped node figure in channel_gm is a 10 MHz probe of one node, which includes a few fF of the inputs seen through the closed switch. The wiring on the OTA side, not drawn yet, comes on top of it.
 
-The input_charge bench toggles the input chopper of one channel, whose outputs drive the integrator, from a level shifter at +10 mV and -10 mV, and counts the charge that the inp source delivers within 1 us of each edge. c_swap is that charge's part that follows v_d over 2 v_d, so 2 c_swap v_d is what a chopping edge draws. The plan holds c_swap at or below 40 fF a channel, and the worst reading, 20.7 fF at ff_hot and 2.23 V, is about half of that. The handover bench runs both channels at 40 mV of DC input into the integrator, with cor_ota on its outputs, sel and the shorts from level shifters in the order of the timing table, and chopping frozen. Its step is the charge that the integrator receives within 210 ns of a handover beyond the signal current times ideal windows that meet at the sel crossing, signal part only, so that negative figures mean a shorter window. It counts the loss through the short as well, which a second run with the shorts held open measures alone. Each figure stays within the plan's 50 ps at every corner. One sel level shifter drives both channels, as in the macro. The loss at ss_cold, 24.0 ps, is mostly a difference between the starting points of the bench's two transients, which the resized chop_ota's common mode leaves apart by 9 mV (doc/design_failures.md), so that figure does not yet show the loss through the short alone and stands open.
+The input_charge bench toggles the input chopper of one channel, whose outputs drive the integrator, from a level shifter at +10 mV and -10 mV, and counts the charge that the inp source delivers within 1 us of each edge. c_swap is that charge's part that follows v_d over 2 v_d, so 2 c_swap v_d is what a chopping edge draws. The plan holds c_swap at or below 40 fF a channel, and the worst reading, 20.7 fF at ff_hot and 2.23 V, is about half of that. The handover bench runs both channels at 40 mV of DC input into the integrator, with cor_ota on its outputs, the selects and the shorts from level shifters in the order of the timing table, and chopping frozen. Its step is the charge that the integrator receives within 210 ns of a handover beyond the signal current times ideal windows that meet at the crossing of the two selects, signal part only, so that negative figures mean a shorter window. It counts the loss through the short as well, which a second run with the shorts held open measures alone. Each figure stays within the plan's 50 ps at every corner. Channel 1's select and channel 2's deselect come from two level shifters with one input, as in the macro. Both transients start from one operating point, a reset before the run with the shorts held open, and a known charge switched onto channel 1's line (`--at known_loss=1`) moves the loss by 177.45 ps against the 177.6 ps that the charge gives at tt.
 
 ## Set-up
 
