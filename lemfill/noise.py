@@ -61,7 +61,7 @@ def read_raw(path):
 # DEVICES AND BLOCKS
 
 def devices(names, row):
-    """Each device's output noise power, its flicker part and its channel thermal part, from one row.
+    """Each device's output noise power, its flicker part and its white thermal part, from one row.
 
     ngspice lists a device's total before its sources, whose names extend the total's
     name; PSP names two sources 'flicker', so sources are taken by place, not by name.
