@@ -21,8 +21,8 @@ C {devices/ipin.sym} -400 320 0 0 {name=p14 lab=tb1}
 C {devices/ipin.sym} -400 360 0 0 {name=p15 lab=tb0}
 C {devices/opin.sym} -400 400 0 0 {name=p16 lab=cmfb}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNB0
-w=50e-6
-l=2e-6
+w=200e-6
+l=8e-6
 ng=100
 m=1
 model=sg13_hv_nmos
@@ -31,10 +31,10 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {takes the 10 uA, 100 units of 100 nA} 40 40 0 0 0.2 0.2 {}
+T {takes the 10 uA, 100 units of 100 nA, each 2/8 um: the tail, its trim units, MNB1 and MNB2 share L 8 um, so the tail ratio of the two channels matches within the trim span} 40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MNB1
-w=25e-6
-l=2e-6
+w=100e-6
+l=8e-6
 ng=50
 m=1
 model=sg13_hv_nmos
@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {5 uA} 440 40 0 0 0.2 0.2 {}
+T {5 uA, L 8 um as MNB0} 440 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MPB1
 w=6.25e-6
 l=16e-6
@@ -57,8 +57,8 @@ C {devices/lab_pin.sym} 820 -30 0 0 {name=l11 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=avdd}
 T {PMOS reference, 1 uA a finger, W/L 1.25/16 a finger for a high Vov and a low gm in the folding sources} 840 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=MNB2
-w=10e-6
-l=2e-6
+w=40e-6
+l=8e-6
 ng=20
 m=1
 model=sg13_hv_nmos
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {2 uA} 1240 40 0 0 0.2 0.2 {}
+T {2 uA, L 8 um as MNB0} 1240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=MPB2
 w=1e-6
 l=14e-6
@@ -151,8 +151,8 @@ C {devices/lab_pin.sym} 2020 270 0 0 {name=l163 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 2020 300 0 0 {name=l164 sig_type=std_logic lab=avdd}
 T {4 uA from the bias, so the diode current tracks ib} 2040 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MNT
-w=96e-6
-l=2e-6
+w=384e-6
+l=8e-6
 ng=192
 m=1
 model=sg13_hv_nmos
@@ -161,10 +161,10 @@ C {devices/lab_pin.sym} 20 570 0 0 {name=l37 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l38 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {96 % of the 20 uA tail, 192 units} 40 640 0 0 0.2 0.2 {}
+T {96 % of the 20 uA tail, 192 units of 2/8 um, 3072 um2 of gate for a tail ratio sigma under 1 % with the bias} 40 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=MNT0
-w=0.5e-6
-l=2e-6
+w=2e-6
+l=8e-6
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -175,8 +175,8 @@ C {devices/lab_pin.sym} 420 630 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {one unit, 0.5 % of the tail} 440 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=MNT1
-w=1e-6
-l=2e-6
+w=4e-6
+l=8e-6
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -187,8 +187,8 @@ C {devices/lab_pin.sym} 820 630 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {two units} 840 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=MNT2
-w=2e-6
-l=2e-6
+w=8e-6
+l=8e-6
 ng=4
 m=1
 model=sg13_hv_nmos
@@ -199,8 +199,8 @@ C {devices/lab_pin.sym} 1220 630 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {four units} 1240 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 600 0 0 {name=MNT3
-w=4e-6
-l=2e-6
+w=16e-6
+l=8e-6
 ng=8
 m=1
 model=sg13_hv_nmos
@@ -472,7 +472,7 @@ C {devices/lab_pin.sym} 1620 2070 0 0 {name=l149 sig_type=std_logic lab=ctail_p}
 C {devices/lab_pin.sym} 1580 2100 0 0 {name=l150 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1620 2130 0 0 {name=l151 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 2100 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {4 uA tail of the out_p pair} 1640 2140 0 0 0.2 0.2 {}
+T {4 uA tail of the out_p pair, L 2 um: its current need not match, and its short drain keeps the replica CMFB loop at 60 deg against 55 at L 8 um} 1640 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2400 0 0 {name=MPD1
 w=1e-6
 l=2e-6
@@ -532,7 +532,7 @@ C {devices/lab_pin.sym} 1620 2670 0 0 {name=l169 sig_type=std_logic lab=ctail_n}
 C {devices/lab_pin.sym} 1580 2700 0 0 {name=l170 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1620 2730 0 0 {name=l171 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 2700 0 0 {name=l172 sig_type=std_logic lab=vss}
-T {4 uA tail of the out_n pair} 1640 2740 0 0 0.2 0.2 {}
+T {4 uA tail of the out_n pair, L 2 um: its current need not match, and its short drain keeps the replica CMFB loop at 60 deg against 55 at L 8 um} 1640 2740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 2400 0 0 {name=MNBS
 w=1e-6
 l=16e-6
