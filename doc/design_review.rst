@@ -36,7 +36,7 @@ The plan was reviewed before design work, by reading only, and twice more after 
      - can block imd_after_trim at ss_cold
      - crossing point set by cross-coupled inverters, skew ≤ 50 ps; replica of the integrator input as shorting load
      - handover step of level_shifter and fill_mux at each corner
-     - covered by the handover block bench, which drives the channels from the macro's two select shifters (``handover --corner C``, commit 0ec7ad8): skew between channel 1's and channel 2's select 27, 23 and 32 ps at tt, ss_cold and ff_hot, node step -7.9, -9.6 and -10.1 ps at its worse edge, all within 50 ps. On commit 1b18e82, with one sel shifter, they were 22, 17 and 30 ps and -7.6, -8.1 and -8.9 ps
+     - covered by the handover block bench, which drives the channels from the macro's two select shifters (``handover --corner C``, commit 0ec7ad8): skew between channel 1's and channel 2's select 27, 23 and 32 ps at tt, ss_cold and ff_hot, node step -7.9, -9.6 and -10.1 ps at its worse edge, all within 50 ps. With the tail mirrors at L 8 um (commit 8f7017b) the skew is 27, 23 and 32 ps and the step 11.0, 20.8 and 4.0 ps. On commit 1b18e82, with one sel shifter, they were 22, 17 and 30 ps and -7.6, -8.1 and -8.9 ps
    * - R5
      - sel toggling on falling edges comes out of reset inverted on half of all resets
      - blocks imd_after_trim
@@ -84,13 +84,13 @@ The plan was reviewed before design work, by reading only, and twice more after 
      - can block imd_after_trim alone
      - C_swap ≤ 40 fF a channel, IMD budget -103 dBc with both terms, the model carries the source and the charge
      - input charge of chopper plus chop_ota at 1.37, 1.8 and 2.23 V, every corner
-     - measured: the input_charge block bench gives a worst C_swap of 23.5, 23.3 and 24.3 fF at tt, ss_cold and ff_hot with the chop_ota pair at 11.3 um² a side (commit 329647f; 20.0, 20.1 and 20.7 fF at 9 um² on 1b18e82, 6.4, 7.8 and 7.2 fF with the first pair), and a 38.3 fF cap_cmim in the same chopper reads 39.1 fF at tt, before any wiring is drawn. At 24 fF the plan's arithmetic puts this term near -114.5 dBc. The model's part is not built yet and stands in signoff/pending
+     - measured: the input_charge block bench gives a worst C_swap of 23.5, 23.3 and 24.3 fF at tt, ss_cold and ff_hot with the chop_ota pair at 11.3 um² a side (commit 329647f; 20.0, 20.1 and 20.7 fF at 9 um² on 1b18e82, 6.4, 7.8 and 7.2 fF with the first pair), and a 38.3 fF cap_cmim in the same chopper reads 39.1 fF at tt, before any wiring is drawn. With the tail mirrors at L 8 um (commit 8f7017b) it gives 23.5, 23.4 and 24.2 fF. At 24 fF the plan's arithmetic puts this term near -114.5 dBc. The model's part is not built yet and stands in signoff/pending
    * - R13
      - a small replica load makes the handover step far larger than 50 ps
      - blocks imd_after_trim
      - the replica is a full-size copy of the integrator's input pair at its current
      - handover step with signal current flowing, every corner
-     - covered: with 3.5 to 4.3 uA of signal current the handover bench gives -7.9, -9.6 and -10.1 ps at tt, ss_cold and ff_hot (commit 0ec7ad8)
+     - covered: with 3.5 to 4.3 uA of signal current the handover bench gives -7.9, -9.6 and -10.1 ps at tt, ss_cold and ff_hot (commit 0ec7ad8), and 11.0, 20.8 and 4.0 ps with the tail mirrors at L 8 um (commit 8f7017b, ``handover --corner tt,ss_cold,ff_hot``). The sign turned with the change of the chop_ota's bias mirrors, which moved the channel's free output common mode by -8, +21 and -28 mV at tt, ss_cold and ff_hot; the cause was not traced further, and the step stays within 50 ps
    * - R14
      - the 0.3 Vrms tone on 1.8 V swings below the planned input range
      - can hide distortion behind a passing model row
@@ -180,13 +180,13 @@ The plan was reviewed before design work, by reading only, and twice more after 
      - blocks imd_after_trim on an unlucky sample
      - size the tail mirrors for matching, so that ±3σ of the ratio lies inside the bus span and the drift stays within half a step
      - trim_match, a fixed-seed DC Monte Carlo of both channels with the bias, read by ``python3 -m lemfill.trim_match``
-     - open. ``trim_match --corner tt,ss_cold,ff_hot --samples 200`` (commit a95d97a, tail mirror as now) gives a tail-ratio sigma of 2.10, 2.90 and 1.62 % and a gm-ratio sigma of 1.26, 1.74 and 0.97 %, so 3σ leaves the -4.0 to +3.5 % span by 5.4 % at ss_cold, and the drift sigma from tt is 0.81 % to ss_cold and 0.48 % to ff_hot against the 0.25 % half-step. A tail mirror and trim units at L 8 um (same W/L) gave 0.57, 0.71 and 0.47 % and a drift sigma of 0.14 and 0.10 %, but were not taken, because MNB0's gate also biases the 2 um mirrors MNB1, MNB2, MNCT and MNCT2 (doc/design_failures.md). The bias outputs add 0.4 to 0.5 % of the sigma
+     - met on commit 8f7017b. Before, ``trim_match --corner tt,ss_cold,ff_hot --samples 200`` (commit a95d97a, every mirror at L 2 um) gave a tail-ratio sigma of 2.10, 2.90 and 1.62 % and a gm-ratio sigma of 1.26, 1.74 and 0.97 %, so 3σ left the -4.0 to +3.5 % span by 5.4 % at ss_cold, and a drift sigma from tt of 0.81 % to ss_cold and 0.48 % to ff_hot against the 0.25 % half-step. With the tail, its trim units, MNB0, MNB1 and MNB2 at L 8 um (same W/L, 16 times the gate area) the same command, read by ``python3 -m lemfill.trim_match``, gives a tail-ratio sigma of 0.57, 0.71 and 0.47 % and a gm-ratio sigma of 0.37, 0.45 and 0.31 %, so 3σ spans -2.08 to +2.15 % at ss_cold, 1.35 % inside the span, and a drift sigma from tt of 0.14 % to ss_cold and 0.10 % to ff_hot (worst sample 43, -0.38 %). The CMFB tails stay at L 2 um, which keeps the replica CMFB margin at 60.3 to 61.7 deg (55 deg with them at L 8 um, doc/design_failures.md). The bias outputs add 0.4 to 0.5 % of the sigma
    * - R29
      - the benches reach inside fill_channel by schematic names that the extraction changes
      - blocks the drawn channel's re-simulation; can pass a record without its skew
      - nets that benches read are fill_channel nets; every probe and alter that finds nothing fails the run
      - a misspelled alter path; tests of the scripts; each bench on the extracted channel once drawn
-     - partly met. chop_ota brings its CMFB gate out as port cmfb on the channel net ota_cmfb, which cmfb and channel_gm read. The buffer run keeps the skewed devices in one group, reads each delvto back into skews.txt, and settle and offset fail on a missing or differing read-back (tests/test_settle.py, tests/test_offset.py). A scratch deck with a misspelled main-pair path failed in ngspice and in lemfill.settle (commit 31acf9b). noise.py fails when it finds no chop_ota device and also takes flattened names (xota_xmip). ``cmfb --corner tt`` gives 64.0 deg and channel_gm 97.3 uS with margins of 73.7 and 64.0 deg (commit 329647f). The run on the extracted channel waits for the layout and stands in signoff/pending
+     - partly met. chop_ota brings its CMFB gate out as port cmfb on the channel net ota_cmfb, which cmfb and channel_gm read. The buffer run keeps the skewed devices in one group, reads each delvto back into skews.txt, and settle and offset fail on a missing or differing read-back (tests/test_settle.py, tests/test_offset.py). A scratch deck with a misspelled main-pair path failed in ngspice and in lemfill.settle (commit 31acf9b). noise.py fails when it finds no chop_ota device and also takes flattened names (xota_xmip). ``cmfb --corner tt`` gives 61.6 deg and channel_gm 96.1 uS with margins of 73.3 and 61.6 deg (commit 8f7017b). The run on the extracted channel waits for the layout and stands in signoff/pending
    * - R30
      - in reset the loop integrates channel 2's own offset
      - costs recovery time after a long reset

@@ -32,32 +32,32 @@ Lemfill is a chopper-stabilized precision operational amplifier hard macro for I
 
 The whole buffer is joined at transistor level in spice/lemfill.spice: the bias, the main amplifier, two fill-in channels (input chopper, chop_ota, output chopper and fill_mux each), the integrator, the correction OTA, ten level shifters and the phase generator. The phase generator runs in ngspice as a d_cosim of its RTL under Icarus (spice/phase_gen_cosim.spice, subcircuit phase_gen), each output through the kit's sg13g2_buf_1 at dvdd. For .ac, .noise and the step bench, spice/phase_gen_frozen.spice holds the same outputs in slot 1 through the same buffers. No ideal source, switch or amplifier sits in or between the blocks.
 
-The table gives the worst figure of each row over the corners, input common modes and samples that the row names, from the `.ci/run` of commit 329647f in a fresh clone with an empty HOME (`signoff run signoff/lemfill.toml`, schematic). That run ended SIGNOFF OPEN, with only the model, the logic rows and the drawn channel pending. Every figure is from the schematic, since no layout is drawn yet. gain_margin and second_crossings are the project's own rows.
+The table gives the worst figure of each row over the corners, input common modes and samples that the row names, from the `.ci/run` of commit 8f7017b in a fresh clone with an empty HOME (`signoff run signoff/lemfill.toml`, schematic). That run ended SIGNOFF OPEN, with only the model, the logic rows and the drawn channel pending. Every figure is from the schematic, since no layout is drawn yet. gain_margin and second_crossings are the project's own rows.
 
 | Row | Limit | Worst value | Where | Status |
 |---|---|---|---|---|
-| open_loop_gain | ≥ 85 dB | 244.4 dB | ff_hot | met |
+| open_loop_gain | ≥ 85 dB | 245.6 dB | ff_hot | met |
 | unity_gain_bandwidth | ≥ 4 MHz | 4.78 MHz | ss_cold | met on the schematic; the extracted channel is not drawn yet |
 | phase_margin | ≥ 55 deg | 64.5 deg | ff_hot | met on the schematic; the extracted channel is not drawn yet |
 | gain_margin | ≥ 10 dB | 13.35 dB | tt, 2.4 V input (1.3, 1.8 and 2.4 V at every corner) | met |
 | second_crossings | 0 | 0 | every corner and input common mode | met |
-| input_offset | ≤ 20 uV | 1.33 uV | tt, sample 6 of 8 (0.06 to 1.33 uV) | met |
-| input_noise | ≤ 25 nV/rtHz | 20.7 nV/rtHz | tt, an estimate from .noise with the chop_ota's folded flicker | met |
+| input_offset | ≤ 20 uV | 1.36 uV | tt, sample 6 of 8 (0.002 to 1.36 uV) | met |
+| input_noise | ≤ 25 nV/rtHz | 20.6 nV/rtHz | tt, an estimate from .noise with the chop_ota's folded flicker | met |
 | imd_after_trim | ≤ -100 dBc | not measured | | model not built, pending |
-| supply_current | ≤ 1.2 mA | 0.837 mA | tt | met |
+| supply_current | ≤ 1.2 mA | 0.832 mA | tt | met |
 | bias_startup | ≤ 20 us | 0.57 us | tt (0.52 to 0.57 over the corners) | met |
-| offset_settling | ≤ 250 us | 151.3 us | tt (181.3 at ss_cold, 131.3 at ff_hot, not a row there) | met |
-| offset_residual | ≤ 20 uV | 5.16 uV | ss_cold (1.70 at tt, 0.35 at ff_hot) | met |
-| cmfb_phase_margin | ≥ 45 deg | 63.3 deg | ff_hot | met |
+| offset_settling | ≤ 250 us | 161.3 us | tt (181.3 at ss_cold, 131.3 at ff_hot, not a row there) | met |
+| offset_residual | ≤ 20 uV | 5.36 uV | ss_cold (1.86 at tt, 0.41 at ff_hot) | met |
+| cmfb_phase_margin | ≥ 45 deg | 60.3 deg | ss_cold | met |
 | spike_charge_agreement | ≤ 30 % | not measured | | model and layout not built, pending |
 | logic_bench, logic_reset | 0 | not measured in signoff | | pending; `make test-rtl` reports 0 failures and 0 unknown outputs |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | ≥ 0 ns, 0 | not measured | | flow not run, pending |
 | psrr_dc (stretch) | ≥ 100 dB | 163.6 dB | ff_hot, frozen and without mismatch (see Power-supply rejection) | met |
 | imd_after_trim_stretch (stretch) | ≤ -110 dBc | not measured | | model not built |
 
-The ac bench's crossover f_x of the offset loop is 4.78, 4.03 and 5.83 kHz at tt, ss_cold and ff_hot at 1.8 V input in the same run. It was lowered from about 6 kHz for the noise at 10 kHz, which costs settling time (doc/design_failures.md).
+The ac bench's crossover f_x of the offset loop is 4.72, 4.01 and 5.74 kHz at tt, ss_cold and ff_hot at 1.8 V input in the same run. It was lowered from about 6 kHz for the noise at 10 kHz, which costs settling time (doc/design_failures.md).
 
-The output ripple at F_CH, which the period means remove, is 0.41 to 0.90 mV from peak to peak over the eight offset samples (ripple_uv in the same run), within the 1 mV that we aimed at, against 0.52 to 1.28 mV with the 9 um² chop_ota pair and 0.9 to 2.9 mV with the first pair. Nothing auto-zeroes the chopped OTAs, so the ripple follows their offset and also holds a part that does not come from the pair, 0.5 mV without any mismatch on the earlier cells.
+The output ripple at F_CH, which the period means remove, is 0.40 to 0.88 mV from peak to peak over the eight offset samples (ripple_uv in the same run), within the 1 mV that we aimed at, against 0.52 to 1.28 mV with the 9 um² chop_ota pair and 0.9 to 2.9 mV with the first pair. Nothing auto-zeroes the chopped OTAs, so the ripple follows their offset and also holds a part that does not come from the pair, 0.5 mV without any mismatch on the earlier cells.
 
 The benches are these:
 - ac (benches/ac.sp) breaks the buffer's loop at DC with 1e15 H and 1e6 F, so the offset loop finds its own operating point, and reads the loop from 1 mHz on KLU. A sweep of 200 points a decade from 1 MHz to 1 GHz goes to lemfill/loop.py, which prints the gain margin at every -180 deg crossing above the unity-gain frequency, the loop gain's highest point there and the number of second crossings. A second run grounds the integrator's outputs through 1 F for the main path alone, which gives the stabilization path's gain over the main path and their crossover f_x. A third run drives avdd instead of the input. The gain-margin rows take the bench at 1.3, 1.8 and 2.4 V input.
@@ -96,7 +96,7 @@ Two DC PSRR figures are given. The psrr_dc row is the ac bench's figure, from av
 
 ## CI time
 
-The `.ci/run` of commit 329647f in a fresh clone with an empty HOME took 14.0 minutes on 8 cores and 80 CPU minutes (841 s of wall time, 4802 s of user and system time), within the 30 minutes and 150 CPU minutes aimed at. This machine ran the transients about twice as fast as the one of the earlier runs: each offset or settle run took 5.7 to 6.1 CPU minutes of transient analysis, against 11.2 to 12.9 for the same benches at commit 1b18e82, whose `.ci/run` took 28.6 minutes and 164 CPU minutes there. A later machine of the earlier speed would take about twice as long.
+The `.ci/run` of commit 8f7017b in a fresh clone with an empty HOME took 15.7 minutes on 8 cores and 92 CPU minutes (940 s of wall time, 5504 s of user and system time), within the 30 minutes and 150 CPU minutes aimed at. This machine ran the transients about twice as fast as the one of the earlier runs: each offset or settle run took 5.7 to 6.1 CPU minutes of transient analysis, against 11.2 to 12.9 for the same benches at commit 1b18e82, whose `.ci/run` took 28.6 minutes and 164 CPU minutes there. A later machine of the earlier speed would take about twice as long.
 
 | Bench | Runs in CI | CPU minutes a run (commit 329647f) |
 |---|---|---|
@@ -109,7 +109,7 @@ The `.ci/run` of commit 329647f in a fresh clone with an empty HOME took 14.0 mi
 
 ## Block results
 
-Schematic figures from `signoff sim signoff/lemfill.toml BENCH --corner tt,ss_cold,ff_hot`, one run each. bias_start, level_shifter and integrator_ac are from commit 1b18e82, whose cells they run are unchanged since, main_amp_ac from commit 0c80b49 (main_amp with its wire loads), output_range from f5ace43, cor_ota_dc from 0b7746c and the others from the cells of commit 329647f. They judge no row of the specification.
+Schematic figures from `signoff sim signoff/lemfill.toml BENCH --corner tt,ss_cold,ff_hot`, one run each. bias_start, level_shifter and integrator_ac are from commit 1b18e82, whose cells they run are unchanged since, main_amp_ac from commit 0c80b49 (main_amp with its wire loads), output_range from f5ace43, cor_ota_dc from 0b7746c and the others from the cells of commit 8f7017b (chop_ota's tail mirrors at L 8 um). They judge no row of the specification.
 
 | Bench | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -141,32 +141,32 @@ Schematic figures from `signoff sim signoff/lemfill.toml BENCH --corner tt,ss_co
 | cor_ota_dc | worst tail Vds over its saturation voltage over ±5 mV (V) | 0.215 | 0.376 | 0.042 |
 | cor_ota_dc | buffer's gm1 (mS) | 0.623 | 0.560 | 0.702 |
 | cor_ota_dc | f_x with gm_ota = 100 uS and C_int = 40 pF (kHz) | 4.91 | 5.03 | 4.83 |
-| channel_gm | chop_ota gm, outputs held at 1.6 V (uS) | 97.3 | 88.1 | 108.9 |
-| channel_gm | gm at 1.3 V and 2.3 V input common mode (uS) | 93.6, 99.9 | 83.8, 91.1 | 105.4, 111.2 |
-| channel_gm | tail trim step, codes 0 to 15 (% a code) | 0.495 | 0.495 | 0.495 |
-| channel_gm | free output common mode at 1.8 V input (V) | 1.589 | 1.526 | 1.665 |
-| channel_gm | free output common mode at 1.3 V and 2.3 V input (V) | 1.619, 1.567 | 1.555, 1.504 | 1.696, 1.641 |
-| channel_gm | CMFB phase margin into 0.1 pF a side, into the replica (deg) | 73.7, 64.0 | 75.4, 64.2 | 72.1, 63.3 |
+| channel_gm | chop_ota gm, outputs held at 1.6 V (uS) | 96.1 | 87.6 | 107.1 |
+| channel_gm | gm at 1.3 V and 2.3 V input common mode (uS) | 95.2, 96.5 | 86.6, 88.0 | 106.1, 107.6 |
+| channel_gm | tail trim step, codes 0 to 15 (% a code) | 0.499 | 0.499 | 0.499 |
+| channel_gm | free output common mode at 1.8 V input (V) | 1.581 | 1.547 | 1.637 |
+| channel_gm | free output common mode at 1.3 V and 2.3 V input (V) | 1.586, 1.577 | 1.551, 1.543 | 1.643, 1.633 |
+| channel_gm | CMFB phase margin into 0.1 pF a side, into the replica (deg) | 73.3, 61.6 | 74.5, 60.3 | 72.0, 61.7 |
 | channel_gm | swapped node capacitance, input chopper plus chop_ota (fF) | 38.3 | 34.7 | 40.8 |
-| channel_gm | output node capacitance, OTA to multiplexer (fF) | 18.3 | 18.0 | 18.9 |
+| channel_gm | output node capacitance, OTA to multiplexer (fF) | 18.2 | 18.0 | 18.7 |
 | channel_gm | input switch resistance at 1.3, 1.8 and 2.3 V (kOhm) | 2.5, 3.6, 7.8 | 2.6, 6.2, 8.1 | 2.5, 3.0, 4.3 |
-| channel_gm | channel supply current, of which the replica (uA) | 82.5, 21.5 | 58.8, 16.1 | 116.3, 29.3 |
-| input_charge | swapped capacitance c_swap at 1.37, 1.8 and 2.23 V input, worse edge (fF) | 22.2, 23.5, 23.1 | 22.0, 23.3, 22.1 | 22.7, 23.8, 24.3 |
-| input_charge | edge charge that does not follow v_d, worst (fC) | 0.0006 | 0.0041 | -0.0023 |
+| channel_gm | channel supply current, of which the replica (uA) | 79.6, 21.5 | 58.9, 16.1 | 110.8, 29.3 |
+| input_charge | swapped capacitance c_swap at 1.37, 1.8 and 2.23 V input, worse edge (fF) | 22.4, 23.5, 23.1 | 22.1, 23.4, 21.9 | 22.9, 23.9, 24.2 |
+| input_charge | edge charge that does not follow v_d, worst (fC) | 0.0006 | 0.0040 | -0.0018 |
 | input_charge | 5 um by 5 um cap_cmim in place of chop_ota, read back against its value (fF) | 39.06 / 38.30 | 42.57 / 42.04 | 35.20 / 34.56 |
 | handover | on1 against on2 skew at the multiplexers, worst of four edges (ps) | 27 | 23 | 32 |
-| handover | handover charge over the signal current, worse channel (ps) | -7.9 | -9.6 | -10.1 |
-| handover | charge lost through the short at hand-away over the signal current, worse channel (ps) | -0.65 | -1.83 | -0.13 |
-| handover | signal current (uA) | 3.87 | 3.49 | 4.34 |
+| handover | handover charge over the signal current, worse channel (ps) | 11.0 | 20.8 | 4.0 |
+| handover | charge lost through the short at hand-away over the signal current, worse channel (ps) | -0.63 | -1.83 | -0.13 |
+| handover | signal current (uA) | 3.82 | 3.47 | 4.27 |
 | output_range | lowest and highest output with the open-loop gain within 6 dB of mid-supply (V) | 0.45, 2.90 | 0.37, 2.70 | 0.59, 3.10 |
-| trim_match | tail ratio of channel 2 over channel 1, sigma over 200 samples (%) | 2.10 | 2.90 | 1.62 |
-| trim_match | drift of each sample's tail ratio from tt, sigma (%) | | 0.81 | 0.48 |
+| trim_match | tail ratio of channel 2 over channel 1, sigma over 200 samples (%) | 0.57 | 0.71 | 0.47 |
+| trim_match | drift of each sample's tail ratio from tt, sigma (%) | | 0.14 | 0.10 |
 
-The bias outputs move by -25 % and +36 % over the corners, which the blocks that mirror them must tolerate. The main_amp bench leaves cor_p and cor_n open. cor_ota_dc drives cor_ota from the integrator, at the integrator's own output common mode, with cor_ota's outputs wired as in the macro. The tail margin is Vds over the model's saturation voltage, worst over the ±5 mV correction range, and it is thin at ff_hot (42 mV), where the longer degeneration asks ±0.41 V of the integrator. A current into the integrator's in_p (out of in_n) raises out_p - out_n. The integrator's output common mode comes from a two-diode reference, so it moves from 1.77 V at ss_cold to 1.47 V at ff_hot. f_x in cor_ota_dc uses the buffer's measured gm1, which follows the bias, so it hardly moves over the corners. The 100 uS of gm_ota in that figure is the nominal value, not a simulation. trim_match holds the bias and both channels at code 8, and its Monte Carlo (200 fixed-seed samples, read by `python3 -m lemfill.trim_match`) is on commit a95d97a, whose tail mirrors are those of now: 3 sigma of the ratio leaves the trim span of -4.0 % to +3.5 % at ss_cold, which stands open in signoff/pending.
+The bias outputs move by -25 % and +36 % over the corners, which the blocks that mirror them must tolerate. The main_amp bench leaves cor_p and cor_n open. cor_ota_dc drives cor_ota from the integrator, at the integrator's own output common mode, with cor_ota's outputs wired as in the macro. The tail margin is Vds over the model's saturation voltage, worst over the ±5 mV correction range, and it is thin at ff_hot (42 mV), where the longer degeneration asks ±0.41 V of the integrator. A current into the integrator's in_p (out of in_n) raises out_p - out_n. The integrator's output common mode comes from a two-diode reference, so it moves from 1.77 V at ss_cold to 1.47 V at ff_hot. f_x in cor_ota_dc uses the buffer's measured gm1, which follows the bias, so it hardly moves over the corners. The 100 uS of gm_ota in that figure is the nominal value, not a simulation. trim_match holds the bias and both channels at code 8, and its Monte Carlo (200 fixed-seed samples, the same seeds at every corner, read by `python3 -m lemfill.trim_match`) is on commit 8f7017b: 3 sigma of the ratio spans -2.08 % to +2.15 % at ss_cold, inside the trim span of -4.0 % to +3.5 % around code 8, and each sample's drift from tt has a sigma within half a step (0.25 %). With the tail mirrors at L 2 um (commit a95d97a) the sigma was 2.10, 2.90 and 1.62 %.
 
 The chop_ota input device is two fingers of 4.2 um by 1.34 um, 11.3 um2 of gate a side. Its swapped node figure in channel_gm is a 10 MHz probe of one node, which includes a few fF of the inputs seen through the closed switch. The wiring on the OTA side, not drawn yet, comes on top of it.
 
-The input_charge bench toggles the input chopper of one channel, whose outputs drive the integrator, from a level shifter at +10 mV and -10 mV, and counts the charge that the inp source delivers within 1 us of each edge. c_swap is that charge's part that follows v_d over 2 v_d, so 2 c_swap v_d is what a chopping edge draws. The plan holds c_swap at or below 40 fF a channel, and the worst reading, 20.7 fF at ff_hot and 2.23 V, is about half of that. The handover bench runs both channels at 40 mV of DC input into the integrator, with cor_ota on its outputs, the selects and the shorts from level shifters in the order of the timing table, and chopping frozen. Its step is the charge that the integrator receives within 210 ns of a handover beyond the signal current times ideal windows that meet at the crossing of the two selects, signal part only, so that negative figures mean a shorter window. It counts the loss through the short as well, which a second run with the shorts held open measures alone. Each figure stays within the plan's 50 ps at every corner. Channel 1's select and channel 2's deselect come from two level shifters with one input, as in the macro. Both transients start from one operating point, a reset before the run with the shorts held open, and a known charge switched onto channel 1's line (`--at known_loss=1`) moves the loss by 177.45 ps against the 177.6 ps that the charge gives at tt.
+The input_charge bench toggles the input chopper of one channel, whose outputs drive the integrator, from a level shifter at +10 mV and -10 mV, and counts the charge that the inp source delivers within 1 us of each edge. c_swap is that charge's part that follows v_d over 2 v_d, so 2 c_swap v_d is what a chopping edge draws. The plan holds c_swap at or below 40 fF a channel, and the worst reading, 24.2 fF at ff_hot and 2.23 V, is about 60 % of that. The handover bench runs both channels at 40 mV of DC input into the integrator, with cor_ota on its outputs, the selects and the shorts from level shifters in the order of the timing table, and chopping frozen. Its step is the charge that the integrator receives within 210 ns of a handover beyond the signal current times ideal windows that meet at the crossing of the two selects, signal part only, so that negative figures mean a shorter window. It counts the loss through the short as well, which a second run with the shorts held open measures alone. Each figure stays within the plan's 50 ps at every corner. Channel 1's select and channel 2's deselect come from two level shifters with one input, as in the macro. Both transients start from one operating point, a reset before the run with the shorts held open, and a known charge switched onto channel 1's line (`--at known_loss=1`) moves the loss by 177.45 ps against the 177.6 ps that the charge gives at tt.
 
 ## Set-up
 
