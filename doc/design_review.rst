@@ -276,3 +276,30 @@ The sign-off corners pair slow transistors with the low supply and cold, fast on
      - 1.12, 115, 1
 
 Two figures sit at the edge of the plan without missing a row. f_x falls to 4.80 kHz with rppd at its high extreme under fast transistors, and to 4.95 kHz at ss and 3.6 V at 1.3 V input, against the 5 kHz that the plan keeps at ss_cold, because gm1 follows the bias's rppd while gm_cor follows cor_ota's. The settling row is taken at tt, where f_x is 5.98 kHz. The integrator's swing within 3 dB of its gain narrows to ±0.50 V with rppd low under slow transistors, against the 0.32 V that a 5 mV correction took at ss_cold in the R1 record.
+
+Trim match
+----------
+
+A fixed-seed DC Monte Carlo of the bias and both channels at code 8 (benches/blocks/trim_match.sp), 200 samples with the same seeds at every corner, run once outside CI with ``signoff sim signoff/lemfill.toml trim_match --corner tt,ss_cold,ff_hot --samples 200`` and read with ``python3 -m lemfill.trim_match RUN_FOLDER`` (schematic). The ratios are channel 2's over channel 1's, in %; the drift is each sample's ratio at the corner less its ratio at tt. The trim bus spans -4.0 % (code 0) to +3.5 % (code 15) around code 8, and half a step is 0.25 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - commit a95d97a, ib mirrors at L 2 um
+     - commit 8f7017b, tail, trim units, MNB0, MNB1 and MNB2 at L 8 um
+   * - tail ratio sigma at tt, ss_cold, ff_hot
+     - 2.10, 2.90, 1.62
+     - 0.57, 0.71, 0.47
+   * - gm ratio sigma at tt, ss_cold, ff_hot
+     - 1.26, 1.74, 0.97
+     - 0.37, 0.45, 0.31
+   * - ±3σ of the tail ratio at ss_cold
+     - outside the span by 5.4
+     - -2.08 to +2.15, 1.35 inside the span
+   * - drift sigma of the tail ratio, ss_cold and ff_hot
+     - 0.81, 0.48
+     - 0.14, 0.10
+   * - worst drift of one sample
+     -
+     - -0.38 (sample 43)
