@@ -1,3 +1,5 @@
+import shutil
+
 import numpy as np
 import pytest
 
@@ -94,18 +96,13 @@ def test_missing_folder_fails(tmp_path):
 def test_missing_corner_fails(tmp_path):
     write_case(tmp_path)
     for run in (tmp_path / "spec" / "trim_match").glob("ff_hot_sample_*"):
-        for item in run.iterdir():
-            item.unlink()
-        run.rmdir()
+        shutil.rmtree(run)
     assert main([str(tmp_path)]) == 1
 
 
 def test_missing_sample_fails(tmp_path):
     write_case(tmp_path)
-    run = tmp_path / "spec" / "trim_match" / "ss_cold_sample_7"
-    for item in run.iterdir():
-        item.unlink()
-    run.rmdir()
+    shutil.rmtree(tmp_path / "spec" / "trim_match" / "ss_cold_sample_7")
     assert main([str(tmp_path)]) == 1
 
 
