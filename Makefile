@@ -1,16 +1,19 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlists/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := $(wildcard rtl/*.sv)
 RTL_TESTS := $(wildcard tests/*_tb.sv)
+LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(filter-out layout/write.tcl,$(wildcard layout/*.tcl)))
 
-.PHONY: all setup netlists rtl test test-python test-rtl signoff pending check sim step-plot crossings clean
+.PHONY: all setup netlists rtl layout test test-python test-rtl signoff pending check sim step-plot crossings clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # SET-UP
 setup:
@@ -32,6 +35,21 @@ rtl: $(patsubst rtl/%.sv,build/rtl/%.vvp,$(RTL))
 build/rtl/%.vvp: rtl/%.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# LAYOUT
+# Each layout/CELL.tcl holds draw_CELL; a cell that places others sources their scripts. Magic works in
+# build/layout, and gds_marks.py adds the resistor marks that Magic does not write.
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl layout/write.tcl layout/gds_marks.py $(filter-out layout/write.tcl,$(wildcard layout/*.tcl))
+	@mkdir -p build/layout build/gds
+	@rm -f build/gds/$*.raw.gds $@
+	cd build/layout && CELL=$* GDS=../gds/$*.raw.gds LAYOUT_DIR=../../layout \
+		timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/write.tcl < /dev/null > $*.log 2>&1 \
+		|| { tail -20 $*.log; exit 1; }
+	@grep '^$*: bounding box' build/layout/$*.log
+	@test -s build/gds/$*.raw.gds || { echo "Magic wrote no GDS for $*"; exit 1; }
+	$(PYTHON_EXE) layout/gds_marks.py build/gds/$*.raw.gds $@
 
 # TESTS
 test: test-python test-rtl
