@@ -14,6 +14,10 @@ SWITCH_CELLS = ("xinput", "xoutput", "xmux")
 CHOPPED_CELL = "xota"
 REPLICA_PREFIX = "xmr"
 RPPD_CELLS = ("xbias", "xcorrection")
+CHANNEL = "fill_channel"
+PHASE_NETS = ("ch", "ch_b", "on", "on_b", "sh", "sh_b")
+OTA_NETS = ("ib",)
+OTA_PREFIX = "xota_"
 BLOCKS = ("main", "chop_ota", "switches", "integrator", "cor_ota", "bias", "other", "source")
 
 
@@ -83,6 +87,64 @@ def devices(names, row):
     return {name[len("onoise_"):]: tuple(powers) for name, powers in found.items()}
 
 
+def extracted_channel(path):
+    """Block of each device of a flat (extracted) fill_channel in a cell netlist, by its nets.
+
+    The extraction renumbers the devices but keeps the schematic's net names, with the chop_ota's
+    own nets as xota_NAME. A switch has its gate on a phase; a device on a chop_ota net or on the
+    chop_ota's bias input ib is the chop_ota's; the rest (the replica load) is other. A channel
+    that holds subcircuit instances is the schematic, whose paths name the blocks, so the map is empty.
+    """
+    try:
+        with open(path) as stream:
+            lines = stream.read().lower().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
+
+    body, inside = [], False
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".subckt", CHANNEL]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside:
+            body.append(line)
+    if not inside:
+        raise MeasureError(f"{path}: no subcircuit {CHANNEL}")
+
+    # Continuation lines join their instance.
+    instances = []
+    for line in body:
+        if line.startswith("+") and instances:
+            instances[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            instances.append(line)
+
+    blocks = {}
+    for line in instances:
+        words = [word for word in line.split() if "=" not in word]
+        if not words[0].startswith("x"):
+            continue
+        model = words[-1]
+        if model in ("chop_ota", "chopper", "fill_mux"):
+            return {}
+        if not model.startswith("sg13_"):
+            continue
+        if len(words) != 6:
+            raise MeasureError(f"{path}: cannot read the terminals of {words[0]} in {CHANNEL}")
+        nets = words[1:5]
+        if nets[1] in PHASE_NETS:
+            blocks[words[0]] = "switches"
+        elif any(net.startswith(OTA_PREFIX) or net in OTA_NETS for net in nets):
+            blocks[words[0]] = "chop_ota"
+        else:
+            blocks[words[0]] = "other"
+    if not blocks:
+        raise MeasureError(f"{path}: no device in {CHANNEL}")
+    return blocks
+
+
 def _inner(path, cells):
     """Name of a device inside one of cells, as a subcircuit (xota, xmip) or flattened (xota_xmip)."""
     for cell in cells:
@@ -93,8 +155,11 @@ def _inner(path, cells):
     return None
 
 
-def block(device):
-    """Block of a device named as ngspice names it (n.xdut.xmain.xmip.nsg13_hv_nmos)."""
+def block(device, channel=None):
+    """Block of a device named as ngspice names it (n.xdut.xmain.xmip.nsg13_hv_nmos).
+
+    channel maps the devices of an extracted fill_channel to their blocks.
+    """
     path = device.split(".")
     if len(path) == 1:
         return "source" if device == "rinp" else "other"
@@ -102,6 +167,8 @@ def block(device):
         return "other"
     cell = path[2]
     if cell == "xchannel1":
+        if channel:
+            return channel.get(path[3], "other")
         if _inner(path, (CHOPPED_CELL,)) is not None:
             return "chop_ota"
         inner = _inner(path, SWITCH_CELLS)
@@ -161,8 +228,9 @@ def folded_flicker(path, names, table, frequency, chopped, base):
 
 # FIGURES
 
-def measure(path):
+def measure(path, cells=None):
     names, table = read_raw(path)
+    channel = extracted_channel(cells) if cells else None
     if "frequency" not in names:
         raise MeasureError(f"{path}: no frequency vector")
     frequency = table[:, names.index("frequency")]
@@ -173,7 +241,7 @@ def measure(path):
     gain = row[names.index("onoise_spectrum")] / inoise
 
     base = devices(names, row)
-    chopped = [device for device in base if block(device) == "chop_ota"]
+    chopped = [device for device in base if block(device, channel) == "chop_ota"]
     if not chopped:
         raise MeasureError(f"{path}: no device of channel 1's chop_ota")
     if not any(base[device][1] > 0 for device in chopped):
@@ -184,7 +252,7 @@ def measure(path):
     removed = main_flicker = rppd = 0.0
     for device, (total, flicker, _) in base.items():
         total, flicker = total / gain ** 2, flicker / gain ** 2
-        name = block(device)
+        name = block(device, channel)
         if name == "chop_ota":
             shares[name] += total - flicker
             removed += flicker
@@ -221,8 +289,9 @@ def measure(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="input noise at 10 kHz with the chopped OTA's folded flicker, and its shares by block")
     parser.add_argument("raw", help="ASCII raw file of the noise1 plot")
+    parser.add_argument("--cells", help="the run's cell netlist, to place the devices of an extracted fill_channel")
     args = parser.parse_args(argv)
-    return report("noise", lambda: measure(args.raw))
+    return report("noise", lambda: measure(args.raw, args.cells))
 
 
 if __name__ == "__main__":

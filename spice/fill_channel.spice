@@ -12,19 +12,4 @@ Xoutput avdd vss ota_p ota_n demod_p demod_n ch ch_b chopper
 * FILL-IN MULTIPLEXER
 Xmux avdd vss demod_p demod_n int_p int_n on on_b sh sh_b ib_rep fill_mux
 
-* WIRE LOADS
-* Inputs, integrator lines, bias and phase lines run across the macro. The trim lines are static.
-Xwire_inp inp vss cparasitic C=5f
-Xwire_inn inn vss cparasitic C=5f
-Xwire_int_p int_p vss cparasitic C=5f
-Xwire_int_n int_n vss cparasitic C=5f
-Xwire_ib ib vss cparasitic C=5f
-Xwire_ib_rep ib_rep vss cparasitic C=5f
-Xwire_ch ch vss cparasitic C=5f
-Xwire_ch_b ch_b vss cparasitic C=5f
-Xwire_on on vss cparasitic C=5f
-Xwire_on_b on_b vss cparasitic C=5f
-Xwire_sh sh vss cparasitic C=5f
-Xwire_sh_b sh_b vss cparasitic C=5f
-
 .ends fill_channel

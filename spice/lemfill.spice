@@ -59,4 +59,32 @@ Xwire_hold_n hold_n vss cparasitic C=10f
 Xwire_cor_p cor_p vss cparasitic C=10f
 Xwire_cor_n cor_n vss cparasitic C=10f
 
+* CHANNEL PORT WIRES
+* The routes from the macro to each channel's ports, which the drawn channel does not hold. The trim
+* lines are static.
+Xwire_channel1_inp inp vss cparasitic C=5f
+Xwire_channel1_inn inn vss cparasitic C=5f
+Xwire_channel1_int_p int_p vss cparasitic C=5f
+Xwire_channel1_int_n int_n vss cparasitic C=5f
+Xwire_channel1_ib_ch1 ib_ch1 vss cparasitic C=5f
+Xwire_channel1_ib_rep1 ib_rep1 vss cparasitic C=5f
+Xwire_channel1_ch1 ch1 vss cparasitic C=5f
+Xwire_channel1_ch1_b ch1_b vss cparasitic C=5f
+Xwire_channel1_on1 on1 vss cparasitic C=5f
+Xwire_channel1_on1_b on1_b vss cparasitic C=5f
+Xwire_channel1_short1 short1 vss cparasitic C=5f
+Xwire_channel1_short1_b short1_b vss cparasitic C=5f
+Xwire_channel2_inp inp vss cparasitic C=5f
+Xwire_channel2_inn inn vss cparasitic C=5f
+Xwire_channel2_int_p int_p vss cparasitic C=5f
+Xwire_channel2_int_n int_n vss cparasitic C=5f
+Xwire_channel2_ib_ch2 ib_ch2 vss cparasitic C=5f
+Xwire_channel2_ib_rep2 ib_rep2 vss cparasitic C=5f
+Xwire_channel2_ch2 ch2 vss cparasitic C=5f
+Xwire_channel2_ch2_b ch2_b vss cparasitic C=5f
+Xwire_channel2_on2 on2 vss cparasitic C=5f
+Xwire_channel2_on2_b on2_b vss cparasitic C=5f
+Xwire_channel2_short2 short2 vss cparasitic C=5f
+Xwire_channel2_short2_b short2_b vss cparasitic C=5f
+
 .ends lemfill

@@ -133,3 +133,62 @@ def test_garbled_raw_fails(tmp_path, capsys):
     path.write_text(path.read_text().replace("\t", " ", 40)[:-200])
     assert main([str(path)]) == 1
     assert main([str(tmp_path / "missing.raw")]) == 1
+
+
+FLAT_CHANNEL = """* fill_channel, extracted by Magic
+.subckt fill_channel avdd vss inp inn int_p int_n ib ib_rep ch ch_b on on_b sh sh_b
++ t3 t2 t1 t0 tb3 tb2 tb1 tb0
+X0 xota_fold_n chopped_p xota_tail vss sg13_hv_nmos ad=0.68p w=4.2u l=1.34u pre_layout=0
+X1 inp ch chopped_p vss sg13_hv_nmos w=1u l=0.45u pre_layout=0
+X2 ib ib vss vss sg13_hv_nmos w=2u l=8u pre_layout=0
+X3 xmux_rep_p xmux_rep_p xmux_rep_tail vss sg13_hv_nmos w=6u l=1u pre_layout=0
+X4 demod_p on_b int_p avdd sg13_hv_pmos w=1u l=0.45u pre_layout=0
+Cw0 inp vss 1e-15
+.ends fill_channel
+"""
+
+SCHEMATIC_CHANNEL = """.subckt fill_channel avdd vss inp inn int_p int_n ib ib_rep ch ch_b on on_b sh sh_b t3 t2 t1 t0 tb3 tb2 tb1 tb0
+Xinput avdd vss inp inn chopped_p chopped_n ch ch_b chopper
+Xota avdd vss chopped_p chopped_n ota_p ota_n ib t3 t2 t1 t0 tb3 tb2 tb1 tb0 ota_cmfb chop_ota
+.ends fill_channel
+"""
+
+
+def test_extracted_channel_blocks(tmp_path):
+    from lemfill.noise import extracted_channel
+
+    cells = tmp_path / "cells.spice"
+    cells.write_text(FLAT_CHANNEL)
+    assert extracted_channel(cells) == {"x0": "chop_ota", "x1": "switches", "x2": "chop_ota",
+                                        "x3": "other", "x4": "switches"}
+    cells.write_text(SCHEMATIC_CHANNEL)
+    assert extracted_channel(cells) == {}
+
+
+def test_extracted_channel_names(tmp_path, figures):
+    path = tmp_path / "noise.raw"
+    cells = tmp_path / "cells.spice"
+    cells.write_text(FLAT_CHANNEL)
+    write_raw(path, device_sources(ota="n.xdut.xchannel1.x0.nsg13_hv_nmos"))
+    assert main([str(path), "--cells", str(cells)]) == 0
+    assert close(figures()["chop_ota_folded_nv"], np.sqrt(expected_folded(250e3)) * 1e9)
+
+
+def test_extracted_switch_is_not_chopped(tmp_path, capsys):
+    # A device with its gate on ch is a switch, so the chop_ota has no device.
+    path = tmp_path / "noise.raw"
+    cells = tmp_path / "cells.spice"
+    cells.write_text(FLAT_CHANNEL)
+    write_raw(path, device_sources(ota="n.xdut.xchannel1.x1.nsg13_hv_nmos"))
+    assert main([str(path), "--cells", str(cells)]) == 1
+    assert "no device of channel 1's chop_ota" in capsys.readouterr().err
+
+
+def test_bad_cell_netlist_fails(tmp_path, capsys):
+    path = tmp_path / "noise.raw"
+    write_raw(path, device_sources(ota="n.xdut.xchannel1.x0.nsg13_hv_nmos"))
+    assert main([str(path), "--cells", str(tmp_path / "missing.spice")]) == 1
+    cells = tmp_path / "cells.spice"
+    cells.write_text(FLAT_CHANNEL.replace("fill_channel", "other_cell"))
+    assert main([str(path), "--cells", str(cells)]) == 1
+    assert "no subcircuit fill_channel" in capsys.readouterr().err
