@@ -5,7 +5,6 @@ namespace eval chopper {
     variable gate_l 0.45
 
     # GENERATOR GEOMETRY (from a finger's centre)
-    variable contact_x 0.415        ;# source and drain contacts
     variable pad_inner 0.315        ;# inner edge of a source or drain Metal2 pad
     variable pad_outer 0.565        ;# outer edge of a source or drain Metal1 pad
     variable pad_half {0.5 0.22 1.0 0.47}
@@ -41,11 +40,11 @@ namespace eval chopper {
     variable jog_y {x 6.10 y 4.90}
     variable via 0.2
     variable via_pad 0.3
+    variable line_end 0.05          ;# metal past a via at the end of a line
 
     # PINS
     variable pin 1.0
     variable pin_pitch 3.0
-    variable pin_track_gap 0.3
     variable riser_x 1.3
     variable stub_top 1.5
 
@@ -270,7 +269,7 @@ proc draw_chopper {} {
             set net [lindex $phase $index]
             set y [track_y $net]
             set bottom [expr {$index < $last ? $nmos_y + $gate_reach : 0}]
-            set top [expr {$index > 0 ? $pmos_y - $gate_reach : $y + $via_pad / 2.0 + 0.05}]
+            set top [expr {$index > 0 ? $pmos_y - $gate_reach : $y + $via / 2.0 + $line_end}]
             rect metal2 [expr {$x - $h}] $bottom [expr {$x + $h}] $top
             via_at via2 $x $y
         }
@@ -285,15 +284,17 @@ proc draw_chopper {} {
         rect metal2 [expr {$x - $pin / 2.0}] 0 [expr {$x + $pin / 2.0}] $stub_top
         dict set pins $east_phase [list metal2 [expr {$x - $pin / 2.0}] 0 [expr {$x + $pin / 2.0}] $pin]
         set y [track_y $west_phase]
-        rect metal2 $riser_x 0 [expr {$riser_x + $pin}] [expr {$y + $via_pad / 2.0 + 0.05}]
+        rect metal2 $riser_x 0 [expr {$riser_x + $pin}] [expr {$y + $via / 2.0 + $line_end}]
         via_at via2 [expr {$riser_x + $pin / 2.0}] $y
         dict set pins $west_phase [list metal2 $riser_x 0 [expr {$riser_x + $pin}] $pin]
 
         # TRACKS
+        # Signal tracks run out to their own side's pin column, and stop there.
+        set edge [expr {$pin / 2.0 - $via_pad / 2.0}]
         foreach net $tracks {
             set y [track_y $net]
-            set x1 [expr {[string match a_* $net] ? 0 : $pin}]
-            set x2 [expr {[string match b_* $net] ? $width : $width - $pin}]
+            set x1 [expr {[string match a_* $net] ? $edge : $pin}]
+            set x2 [expr {[string match b_* $net] ? $width - $edge : $width - $pin}]
             rect metal3 $x1 [expr {$y - $track_w / 2.0}] $x2 [expr {$y + $track_w / 2.0}]
         }
 
