@@ -1,0 +1,504 @@
+namespace eval fill_mux {
+    namespace path {::tcl::mathop ::tcl::mathfunc}
+
+    # OUTLINE
+    variable width 45.0
+    variable axis 15.6                  ;# the p half lies above, the n half below
+    variable rail 3.0
+
+    # WIRING
+    variable track 0.3
+    variable via_pad 0.3
+    variable via_cut 0.2
+    variable spine 0.3
+    variable strap 0.8
+    variable pin 1.0
+
+    # Heights above the axis, mirrored for the n half
+    variable axis_row 0.35              ;# gate and replica rows, one each side of the axis
+    variable nmos_base 1.3
+    variable pring_inner 5.0
+    variable row_a 5.6                  ;# a, or the far replica side at the short switch, or ib
+    variable row_bias 6.3
+    variable row_rep 7.0
+    variable row_int 7.7
+    variable nring_inner 6.6
+    variable pmos_base 7.6
+    variable row_gate 10.95             ;# on, sh or avdd
+    variable row_gate_b 11.65           ;# on_b, sh_b or rep_bp
+    variable nring_outer 12.2
+    variable tap 0.36
+    variable tap_cut 0.16
+    variable island 0.2                 ;# Metal1 on a single tap contact between two columns
+    variable nwell_margin 0.62
+
+    # Inner ring edges are crossed by the columns, so they are tapped only between them
+    variable pring_taps {6.95 11.74 15.15 19.5 27.5 35.5}
+    variable nring_taps {6.95 11.74 15.15 18.2 23.0 30.0 36.0}
+
+    # Columns
+    variable ring_west 1.5
+    variable ring_east 41.3
+    variable unit_on 2.46
+    variable unit_off 7.25
+    variable unit_short 12.04
+    variable device_pitch 1.53
+    variable mrp_x 15.6
+    variable mrt_x 22.0
+    variable mrb_x 32.4
+    variable mrm_x 38.0
+    variable mrs_x 15.6
+    variable mrd_x 26.2
+
+    # South pins and the vertical Metal3 lines
+    variable x_on 4.0
+    variable x_on_b 7.0
+    variable x_sh 11.8
+    variable x_sh_b 14.8
+    variable x_ib 17.8
+    variable x_rep_bp 30.0
+    variable x_cross_p 12.6             ;# rep_p down to the n half's short switch
+    variable x_cross_n 14.0             ;# rep_n up to the p half's short switch
+    variable x_vss 42.5
+    variable x_avdd 43.6
+    variable south_stub 3.55
+
+    # DEVICES
+    variable switch_l 0.45
+    variable switch_w 1.0
+    variable dummy_w 0.5
+}
+
+# PAINT HELPERS
+proc fill_mux::rect {layer x1 y1 x2 y2} {
+    box values [min $x1 $x2] [min $y1 $y2] [max $x1 $x2] [max $y1 $y2]
+    paint $layer
+}
+
+# Height d above the axis in the half with sign s
+proc fill_mux::y {s d} {
+    variable axis
+    return [expr {$axis + $s * $d}]
+}
+
+proc fill_mux::hrow {s d x1 x2} {
+    variable track
+    set y [y $s $d]
+    rect metal2 $x1 [- $y [/ $track 2.0]] $x2 [+ $y [/ $track 2.0]]
+}
+
+proc fill_mux::vwire {layer x y1 y2 {w 0.3}} {
+    rect $layer [- $x [/ $w 2.0]] $y1 [+ $x [/ $w 2.0]] $y2
+}
+
+proc fill_mux::via {kind x y} {
+    variable via_pad
+    variable via_cut
+    set h [/ $via_pad 2.0]
+    set c [/ $via_cut 2.0]
+    if {$kind eq "via1"} {
+        set layers {metal1 metal2}
+    } else {
+        set layers {metal2 metal3}
+    }
+    foreach layer $layers {
+        rect $layer [- $x $h] [- $y $h] [+ $x $h] [+ $y $h]
+    }
+    rect $kind [- $x $c] [- $y $c] [+ $x $c] [+ $y $c]
+}
+
+proc fill_mux::label_pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# Place a generated device so that its first diffusion contact is centred at x and its channel at
+# height d of half s. The n half gets the mirror image, so its gate contacts face the other way.
+proc fill_mux::device {name kind s x d params} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$kind $name {*}$params
+    select cell $name
+    if {$s < 0} {
+        upsidedown
+    }
+    if {[dict get $params nf] == 1} {
+        goto $name/D
+    } else {
+        goto $name/D0
+    }
+    lassign [box values] label_x label_y
+    select cell $name
+    set dx [- $x $label_x]
+    set dy [- [y $s $d] $label_y]
+    if {$dx >= 0} {move e ${dx}um} else {move w [- $dx]um}
+    if {$dy >= 0} {move n ${dy}um} else {move s [- $dy]um}
+    select clear
+}
+
+proc fill_mux::mos {w l nf gate_side} {
+    set params [list w $w l $l nf $nf guard 0 viasrc 0 viadrn 0 viagate 0]
+    if {$gate_side eq "top"} {
+        lappend params topc 1 botc 0
+    } else {
+        lappend params topc 0 botc 1
+    }
+    if {$nf > 1} {
+        lappend params conn_gates 1
+    }
+    return $params
+}
+
+# Contact centre i of a device whose first contact is at x
+proc fill_mux::contact_x {x l i} {
+    return [expr {$x + $i * ($l + 0.38)}]
+}
+
+proc fill_mux::gate_x {x l i} {
+    return [expr {$x + 0.19 + $l / 2.0 + $i * ($l + 0.38)}]
+}
+
+# SWITCH UNIT
+# A row of single-finger devices, each given as {width nmos_gate pmos_gate left_row right_row}.
+# A gate is "a" (on, sh) or "b" (on_b, sh_b); a row is a height in the unit's own half. The NMOS
+# sit near the axis and the PMOS above them, and every contact column holds one net from the NMOS
+# to the PMOS, so each column is one Metal1 line with a via on its row.
+proc fill_mux::switch_unit {tag s x0 devices} {
+    variable switch_l
+    variable device_pitch
+    variable nmos_base
+    variable pmos_base
+    variable axis_row
+    variable row_gate
+    variable row_gate_b
+
+    set i 0
+    foreach spec $devices {
+        lassign $spec w nmos_gate pmos_gate left right
+        set x [+ $x0 [* $i $device_pitch] 0.15]
+        device ${tag}n$i sg13_hv_nmos $s $x [+ $nmos_base [/ $w 2.0]] [mos $w $switch_l 1 bottom]
+        device ${tag}p$i sg13_hv_pmos $s $x [+ $pmos_base [/ $w 2.0]] [mos $w $switch_l 1 top]
+
+        # Source and drain columns
+        foreach j {0 1} row [list $left $right] {
+            set cx [contact_x $x $switch_l $j]
+            vwire metal1 $cx [y $s [+ $nmos_base [/ $w 2.0]]] [y $s [+ $pmos_base [/ $w 2.0]]]
+            via via1 $cx [y $s $row]
+        }
+
+        # NMOS gate down to the shared axis rows, PMOS gate up to its own half's gate rows
+        set gx [gate_x $x $switch_l 0]
+        vwire metal1 $gx [y $s [- $nmos_base 0.22]] [y [- $s] [- $nmos_base 0.22]]
+        via via1 $gx [y [expr {$nmos_gate eq "a" ? 1 : -1}] $axis_row]
+        set row [expr {$pmos_gate eq "a" ? $row_gate : $row_gate_b}]
+        vwire metal1 $gx [y $s [+ $pmos_base $w 0.22]] [y $s $row]
+        via via1 $gx [y $s $row]
+        incr i
+    }
+}
+
+# REPLICA HALF
+# MRP or MRN, half of MRT, MRB and MRM, and MRS1 or MRS2 with half of MRD. LVS merges the halves.
+proc fill_mux::replica_half {tag s} {
+    variable nmos_base
+    variable pmos_base
+    variable axis_row
+    variable row_a
+    variable row_bias
+    variable row_rep
+    variable row_gate
+    variable row_gate_b
+    variable mrp_x
+    variable mrt_x
+    variable mrb_x
+    variable mrm_x
+    variable mrs_x
+    variable mrd_x
+
+    set tail [y 1 $axis_row]
+    set ground [y -1 $axis_row]
+
+    # Diode load, gate contacts away from the axis
+    set x [+ $mrp_x 0.15]
+    device ${tag}_load sg13_hv_nmos $s $x [+ $nmos_base 1.5] [mos 3 1 4 top]
+    for {set i 0} {$i <= 4} {incr i} {
+        set cx [contact_x $x 1 $i]
+        if {$i % 2 == 0} {
+            vwire metal1 $cx [y $s [+ $nmos_base 1.5]] [y $s [+ $nmos_base 3 0.22]]
+        } else {
+            vwire metal1 $cx [y $s [+ $nmos_base 1.5]] $tail
+            via via1 $cx $tail
+        }
+    }
+    vwire metal1 $x [y $s [+ $nmos_base 3]] [y $s [+ $pmos_base 1.25]]
+    via via1 $x [y $s $row_rep]
+
+    # Tail half
+    set x [+ $mrt_x 0.15]
+    device ${tag}_tail sg13_hv_nmos $s $x [+ $nmos_base 1.25] [mos 2.5 2 4 top]
+    for {set i 0} {$i <= 4} {incr i} {
+        set cx [contact_x $x 2 $i]
+        if {$i % 2 == 0} {set row $tail} else {set row $ground}
+        vwire metal1 $cx [y $s [+ $nmos_base 1.25]] $row
+        via via1 $cx $row
+    }
+    set gx [gate_x $x 2 0]
+    vwire metal1 $gx [y $s [+ $nmos_base 2.5 0.22]] [y $s $row_a]
+    via via1 $gx [y $s $row_a]
+
+    # Bias diode half
+    set x [+ $mrb_x 0.15]
+    device ${tag}_bias sg13_hv_nmos $s $x [+ $nmos_base 1.25] [mos 2.5 2 2 top]
+    for {set i 0} {$i <= 2} {incr i} {
+        set cx [contact_x $x 2 $i]
+        if {$i % 2 == 0} {
+            vwire metal1 $cx [y $s [+ $nmos_base 1.25]] [y $s [+ $nmos_base 2.5 0.22]]
+        } else {
+            vwire metal1 $cx [y $s [+ $nmos_base 1.25]] $ground
+            via via1 $cx $ground
+        }
+    }
+    vwire metal1 $x [y $s [+ $nmos_base 2.5]] [y $s $row_a]
+    via via1 $x [y $s $row_a]
+
+    # PMOS reference sink half
+    set x [+ $mrm_x 0.15]
+    device ${tag}_sink sg13_hv_nmos $s $x [+ $nmos_base 0.25] \
+        [concat [mos 0.5 2 1 top] polycov 30]
+    vwire metal1 $x [y $s [+ $nmos_base 0.25]] [y $s $row_bias]
+    via via1 $x [y $s $row_bias]
+    set cx [contact_x $x 2 1]
+    vwire metal1 $cx [y $s [+ $nmos_base 0.25]] $ground
+    via via1 $cx $ground
+    set gx [gate_x $x 2 0]
+    vwire metal1 $gx [y $s [+ $nmos_base 0.5 0.22]] [y $s $row_a]
+    via via1 $gx [y $s $row_a]
+
+    # Source, drains down to rep, sources up to the avdd row on Metal2
+    set x [+ $mrs_x 0.15]
+    device ${tag}_source sg13_hv_pmos $s $x [+ $pmos_base 1.25] [mos 2.5 2 4 top]
+    for {set i 0} {$i <= 4} {incr i} {
+        set cx [contact_x $x 2 $i]
+        if {$i % 2 == 0} {
+            vwire metal1 $cx [y $s [+ $pmos_base 1.25]] [y $s $row_rep]
+            via via1 $cx [y $s $row_rep]
+        } else {
+            via via1 $cx [y $s [+ $pmos_base 1.25]]
+            vwire metal2 $cx [y $s [+ $pmos_base 1.25]] [y $s $row_gate]
+        }
+    }
+    set gx [gate_x $x 2 0]
+    vwire metal1 $gx [y $s [+ $pmos_base 2.5 0.22]] [y $s $row_gate_b]
+    via via1 $gx [y $s $row_gate_b]
+
+    # PMOS reference half
+    # Its source via is lifted clear of the int row, which runs under the short diffusion
+    set x [+ $mrd_x 0.15]
+    device ${tag}_ref sg13_hv_pmos $s $x [+ $pmos_base 0.25] \
+        [concat [mos 0.5 2 1 top] polycov 30]
+    vwire metal1 $x [y $s [+ $pmos_base 0.25]] [y $s $row_gate_b]
+    via via1 $x [y $s $row_gate_b]
+    set gx [gate_x $x 2 0]
+    vwire metal1 $gx [y $s [+ $pmos_base 0.5 0.22]] [y $s $row_gate_b]
+    via via1 $gx [y $s $row_gate_b]
+    set cx [contact_x $x 2 1]
+    set lift [+ $pmos_base 0.9]
+    vwire metal1 $cx [y $s [+ $pmos_base 0.25]] [y $s $lift]
+    via via1 $cx [y $s $lift]
+    vwire metal2 $cx [y $s $lift] [y $s $row_gate]
+}
+
+# TAP RINGS
+proc fill_mux::tap_edge {diff cont x1 y1 x2 y2 contacted} {
+    variable tap
+    variable tap_cut
+    lassign [list [min $x1 $x2] [min $y1 $y2] [max $x1 $x2] [max $y1 $y2]] x1 y1 x2 y2
+    rect $diff $x1 $y1 $x2 $y2
+    if {!$contacted} {
+        return
+    }
+    set inset [/ [- $tap $tap_cut] 2.0]
+    set metal_inset [/ [- $tap 0.3] 2.0]
+    if {[- $x2 $x1] > [- $y2 $y1]} {
+        rect metal1 $x1 [+ $y1 $metal_inset] $x2 [- $y2 $metal_inset]
+        rect $cont [+ $x1 $inset] [+ $y1 $inset] [- $x2 $inset] [- $y2 $inset]
+    } else {
+        rect metal1 [+ $x1 $metal_inset] $y1 [- $x2 $metal_inset] $y2
+        rect $cont [+ $x1 $inset] [+ $y1 $inset] [- $x2 $inset] [- $y2 $inset]
+    }
+}
+
+proc fill_mux::tap_island {cont x yc} {
+    variable island
+    variable tap_cut
+    set c [/ $tap_cut 2.0]
+    rect metal1 [- $x [/ $island 2.0]] [- $yc 0.25] [+ $x [/ $island 2.0]] [+ $yc 0.25]
+    rect $cont [- $x $c] [- $yc $c] [+ $x $c] [+ $yc $c]
+}
+
+# DRAWING
+proc fill_mux::draw {} {
+    foreach name [info vars ::fill_mux::*] {
+        variable [namespace tail $name]
+    }
+    set top [* 2 $axis]
+    set half [/ $track 2.0]
+    set ring_east_out [+ $ring_east $tap]
+    set on_units [list $unit_on $unit_off]
+    set switch_w_half [/ $switch_w 2.0]
+
+    # SWITCHES
+    # The short switch is split into two parallel halves, one in each half of the cell, so that
+    # rep_p and rep_n cross over once each and stay symmetric.
+    foreach s {1 -1} tag {p n} {
+        switch_unit on$tag $s $unit_on [list \
+            [list $dummy_w b a $row_a $row_a] \
+            [list $switch_w a b $row_a $row_int] \
+            [list $dummy_w b a $row_int $row_int]]
+        switch_unit off$tag $s $unit_off [list \
+            [list $dummy_w a b $row_a $row_a] \
+            [list $switch_w b a $row_a $row_rep] \
+            [list $dummy_w a b $row_rep $row_rep]]
+        switch_unit short$tag $s $unit_short [list \
+            [list $dummy_w b a $row_rep $row_rep] \
+            [list $dummy_w a b $row_rep $row_a]]
+        replica_half r$tag $s
+    }
+
+    # AXIS ROWS
+    set first_gate [gate_x [+ $unit_on 0.15] $switch_l 0]
+    set last_gate [gate_x [+ $unit_off 0.15 [* 2 $device_pitch]] $switch_l 0]
+    set short_end [+ $x_sh_b $half]
+    set tail_start [- [contact_x [+ $mrp_x 0.15] 1 1] $half]
+    set tail_end [+ [contact_x [+ $mrt_x 0.15] 2 4] $half]
+    set ground_start [- [contact_x [+ $mrt_x 0.15] 2 1] $half]
+    foreach s {1 -1} {
+        hrow $s $axis_row [- $first_gate $half] [+ $last_gate $half]
+        hrow $s $axis_row [- $x_sh $half] $short_end
+    }
+    hrow 1 $axis_row $tail_start $tail_end
+    hrow -1 $axis_row $ground_start [+ $x_vss [/ $strap 2.0]]
+
+    # SIGNAL AND GATE ROWS
+    set a_end [+ [contact_x [+ $unit_off 0.15 $device_pitch] $switch_l 0] $half]
+    set far_end [+ [contact_x [+ $unit_short 0.15 $device_pitch] $switch_l 1] $half]
+    set rep_start [- [contact_x [+ $unit_off 0.15 $device_pitch] $switch_l 1] $half]
+    set rep_end [+ [contact_x [+ $mrs_x 0.15] 2 4] $half]
+    set int_start [- [contact_x [+ $unit_on 0.15 $device_pitch] $switch_l 1] $half]
+    set ib_end [+ [gate_x [+ $mrm_x 0.15] 2 0] $half]
+    set bias_end [+ $mrm_x 0.15 $half]
+    set gate_end [+ [gate_x [+ $unit_off 0.15 $device_pitch] $switch_l 0] $half]
+    set gate_b_start [- [gate_x [+ $unit_on 0.15 $device_pitch] $switch_l 0] $half]
+    set short_gate_end [+ [gate_x [+ $unit_short 0.15] $switch_l 0] $half]
+    set short_gate_b_start [- [gate_x [+ $unit_short 0.15 $device_pitch] $switch_l 0] $half]
+    set avdd_start [- [contact_x [+ $mrs_x 0.15] 2 1] $half]
+    set bp_start [- [gate_x [+ $mrs_x 0.15] 2 0] $half]
+    foreach s {1 -1} {
+        hrow $s $row_a 0 $a_end
+        hrow $s $row_a [- $x_cross_p $half] $far_end
+        hrow $s $row_a [- $x_ib $half] $ib_end
+        hrow $s $row_bias [- $x_rep_bp $half] $bias_end
+        hrow $s $row_rep $rep_start $rep_end
+        hrow $s $row_int $int_start $width
+        hrow $s $row_gate [- $first_gate $half] $gate_end
+        hrow $s $row_gate [- $x_sh $half] $short_gate_end
+        hrow $s $row_gate $avdd_start [+ $x_avdd [/ $strap 2.0]]
+        hrow $s $row_gate_b $gate_b_start [+ $last_gate $half]
+        hrow $s $row_gate_b $short_gate_b_start $short_end
+        hrow $s $row_gate_b $bp_start [+ $x_rep_bp $half]
+    }
+
+    # CROSSOVERS OF THE SHORT SWITCH
+    foreach x [list $x_cross_p $x_cross_n] s {1 -1} {
+        vwire metal3 $x [+ [y $s $row_rep] [* $s $half]] [- [y [- $s] $row_a] [* $s $half]] $spine
+        via via2 $x [y $s $row_rep]
+        via via2 $x [y [- $s] $row_a]
+    }
+
+    # TAP RINGS
+    set ring_top [+ $pring_inner $tap]
+    tap_edge hvpsd hvpsc $ring_west [y -1 $ring_top] [+ $ring_west $tap] [y 1 $ring_top] 1
+    tap_edge hvpsd hvpsc $ring_east [y -1 $ring_top] $ring_east_out [y 1 $ring_top] 1
+    foreach s {1 -1} {
+        tap_edge hvpsd hvpsc $ring_west [y $s $pring_inner] $ring_east_out [y $s $ring_top] 0
+        foreach x $pring_taps {
+            tap_island hvpsc $x [y $s [+ $pring_inner [/ $tap 2.0]]]
+        }
+
+        set outer [+ $nring_outer $tap]
+        rect nwell [- $ring_west $nwell_margin] [y $s [- $nring_inner $nwell_margin]] \
+            [+ $ring_east_out $nwell_margin] [y $s [+ $outer $nwell_margin]]
+        tap_edge hvnsd hvnsc $ring_west [y $s $nring_inner] $ring_east_out [y $s [+ $nring_inner $tap]] 0
+        foreach x $nring_taps {
+            tap_island hvnsc $x [y $s [+ $nring_inner [/ $tap 2.0]]]
+        }
+        tap_edge hvnsd hvnsc $ring_west [y $s $nring_outer] $ring_east_out [y $s $outer] 1
+        tap_edge hvnsd hvnsc $ring_west [y $s $nring_inner] [+ $ring_west $tap] [y $s $outer] 1
+        tap_edge hvnsd hvnsc $ring_east [y $s $nring_inner] $ring_east_out [y $s $outer] 1
+        via via1 [+ $ring_east [/ $tap 2.0]] [y $s $row_gate]
+    }
+    via via1 [+ $ring_east [/ $tap 2.0]] [y -1 $axis_row]
+
+    # RAILS
+    rect metal3 0 0 $width $rail
+    rect metal3 0 [- $top $rail] $width $top
+    set ring_y [y 1 [+ $nring_outer [/ $tap 2.0]]]
+    for {set x 3.0} {$x < $ring_east} {set x [+ $x 4.0]} {
+        via via1 $x $ring_y
+        vwire metal2 $x $ring_y [+ [- $top $rail] $via_pad]
+        via via2 $x [+ [- $top $rail] [/ $via_pad 2.0]]
+    }
+    vwire metal3 $x_vss 0 [+ [y 1 $row_gate_b] $half] $strap
+    via via2 $x_vss [y -1 $axis_row]
+    vwire metal3 $x_avdd [- [y -1 $row_gate_b] $half] $top $strap
+    foreach s {1 -1} {
+        via via2 $x_avdd [y $s $row_gate]
+    }
+
+    # GATE SPINES
+    # Every vertical Metal3 line runs from the n half's outer gate row to the p half's, so the a,
+    # int and rep rows of both halves cross the same lines.
+    set spine_top [+ [y 1 $row_gate_b] $half]
+    set south_via [+ $rail 0.25 $half]
+    foreach x [list $x_on $x_on_b $x_sh $x_sh_b $x_ib] \
+            name {on on_b sh sh_b ib} \
+            axis_side {1 -1 1 -1 0} \
+            row [list $row_gate $row_gate_b $row_gate $row_gate_b $row_a] {
+        vwire metal2 $x 0 $south_stub $pin
+        via via2 $x $south_via
+        vwire metal3 $x [- $south_via $half] $spine_top $spine
+        if {$axis_side != 0} {
+            via via2 $x [y $axis_side $axis_row]
+        }
+        foreach s {1 -1} {
+            via via2 $x [y $s $row]
+        }
+        label_pin $name metal2 [- $x [/ $pin 2.0]] 0 [+ $x [/ $pin 2.0]] $pin
+    }
+    vwire metal3 $x_rep_bp [- [y -1 $row_gate_b] $half] $spine_top $spine
+    foreach s {1 -1} {
+        via via2 $x_rep_bp [y $s $row_bias]
+        via via2 $x_rep_bp [y $s $row_gate_b]
+    }
+
+    # PINS
+    set p [/ $pin 2.0]
+    foreach s {1 -1} tag {p n} {
+        set ya [y $s $row_a]
+        set yi [y $s $row_int]
+        label_pin a_$tag metal2 0 [- $ya $p] $pin [+ $ya $p]
+        label_pin int_$tag metal2 [- $width $pin] [- $yi $p] $width [+ $yi $p]
+    }
+    # Rail labels sit clear of the south pins, which lie under the vss rail
+    rect metal3 0 0 $width $rail
+    label_pin vss metal3 0 0 $pin $rail
+    label_pin avdd metal3 0 [- $top $rail] $pin $top
+}
+
+proc draw_fill_mux {} {
+    load fill_mux
+    fill_mux::draw
+    select top cell
+}
