@@ -442,8 +442,9 @@ proc fill_mux::draw {} {
     via via1 [+ $ring_east [/ $tap 2.0]] [y -1 $axis_row]
 
     # RAILS
-    rect metal3 0 0 $width $rail
-    rect metal3 0 [- $top $rail] $width $top
+    # Labelled before the south pins, which lie under the vss rail and would join its selection
+    label_pin vss metal3 0 0 $width $rail
+    label_pin avdd metal3 0 [- $top $rail] $width $top
     set ring_y [y 1 [+ $nring_outer [/ $tap 2.0]]]
     for {set x 3.0} {$x < $ring_east} {set x [+ $x 4.0]} {
         via via1 $x $ring_y
@@ -491,10 +492,6 @@ proc fill_mux::draw {} {
         label_pin a_$tag metal2 0 [- $ya $p] $pin [+ $ya $p]
         label_pin int_$tag metal2 [- $width $pin] [- $yi $p] $width [+ $yi $p]
     }
-    # Rail labels sit clear of the south pins, which lie under the vss rail
-    rect metal3 0 0 $width $rail
-    label_pin vss metal3 0 0 $pin $rail
-    label_pin avdd metal3 0 [- $top $rail] $pin $top
 }
 
 proc draw_fill_mux {} {
