@@ -29,10 +29,13 @@ namespace eval fill_mux {
     variable nring_outer 12.2
     variable tap 0.36
     variable tap_cut 0.16
+    variable tap_metal 0.3
     variable island 0.2                 ;# Metal1 on a single tap contact between two columns
+    variable island_length 0.5
     variable nwell_margin 0.62
+    variable source_lift 0.9            ;# MRD source via, above the int row
 
-    # Inner ring edges are crossed by the columns, so they are tapped only between them
+    # Inner ring edges are tapped only between the columns that cross them
     variable pring_taps {6.95 11.74 15.15 19.5 27.5 35.5}
     variable nring_taps {6.95 11.74 15.15 18.2 23.0 30.0 36.0}
 
@@ -62,11 +65,30 @@ namespace eval fill_mux {
     variable x_vss 42.5
     variable x_avdd 43.6
     variable south_stub 3.55
+    variable rail_gap 0.25
+    variable rail_via_start 3.0
+    variable rail_via_pitch 4.0
 
     # DEVICES
     variable switch_l 0.45
     variable switch_w 1.0
     variable dummy_w 0.5
+    variable load_w 3.0                 ;# MRP, MRN
+    variable load_l 1.0
+    variable load_nf 4
+    variable bias_w 2.5                 ;# halves of MRT and MRB, and MRS1, MRS2
+    variable bias_l 2.0
+    variable tail_nf 4
+    variable mirror_nf 2
+    variable source_nf 4
+    variable reference_w 0.5            ;# halves of MRM and MRD
+    variable reference_polycov 30       ;# narrow gate contact, clear of the drain column
+
+    # Generator geometry
+    variable column 0.3
+    variable contact_edge 0.15          ;# first contact centre from the diffusion edge
+    variable gate_to_contact 0.19
+    variable gate_to_poly 0.22          ;# channel edge to its poly contact centre
 }
 
 # PAINT HELPERS
@@ -87,7 +109,11 @@ proc fill_mux::hrow {s d x1 x2} {
     rect metal2 $x1 [- $y [/ $track 2.0]] $x2 [+ $y [/ $track 2.0]]
 }
 
-proc fill_mux::vwire {layer x y1 y2 {w 0.3}} {
+proc fill_mux::vwire {layer x y1 y2 {w ""}} {
+    variable column
+    if {$w eq ""} {
+        set w $column
+    }
     rect $layer [- $x [/ $w 2.0]] $y1 [+ $x [/ $w 2.0]] $y2
 }
 
@@ -153,18 +179,20 @@ proc fill_mux::mos {w l nf gate_side} {
 
 # Contact centre i of a device whose first contact is at x
 proc fill_mux::contact_x {x l i} {
-    return [expr {$x + $i * ($l + 0.38)}]
+    variable gate_to_contact
+    return [expr {$x + $i * ($l + 2 * $gate_to_contact)}]
 }
 
 proc fill_mux::gate_x {x l i} {
-    return [expr {$x + 0.19 + $l / 2.0 + $i * ($l + 0.38)}]
+    variable gate_to_contact
+    return [expr {$x + $gate_to_contact + $l / 2.0 + $i * ($l + 2 * $gate_to_contact)}]
 }
 
 # SWITCH UNIT
 # A row of single-finger devices, each given as {width nmos_gate pmos_gate left_row right_row}.
-# A gate is "a" (on, sh) or "b" (on_b, sh_b); a row is a height in the unit's own half. The NMOS
-# sit near the axis and the PMOS above them, and every contact column holds one net from the NMOS
-# to the PMOS, so each column is one Metal1 line with a via on its row.
+# A gate is "a" (on, sh) or "b" (on_b, sh_b), and a row is a height in the unit's own half. The
+# NMOS sit near the axis with the PMOS above them. Each contact column carries one net from the
+# NMOS to the PMOS as a single Metal1 line with a via on its row.
 proc fill_mux::switch_unit {tag s x0 devices} {
     variable switch_l
     variable device_pitch
@@ -173,11 +201,13 @@ proc fill_mux::switch_unit {tag s x0 devices} {
     variable axis_row
     variable row_gate
     variable row_gate_b
+    variable contact_edge
+    variable gate_to_poly
 
     set i 0
     foreach spec $devices {
         lassign $spec w nmos_gate pmos_gate left right
-        set x [+ $x0 [* $i $device_pitch] 0.15]
+        set x [+ $x0 [* $i $device_pitch] $contact_edge]
         device ${tag}n$i sg13_hv_nmos $s $x [+ $nmos_base [/ $w 2.0]] [mos $w $switch_l 1 bottom]
         device ${tag}p$i sg13_hv_pmos $s $x [+ $pmos_base [/ $w 2.0]] [mos $w $switch_l 1 top]
 
@@ -190,10 +220,11 @@ proc fill_mux::switch_unit {tag s x0 devices} {
 
         # NMOS gate down to the shared axis rows, PMOS gate up to its own half's gate rows
         set gx [gate_x $x $switch_l 0]
-        vwire metal1 $gx [y $s [- $nmos_base 0.22]] [y [- $s] [- $nmos_base 0.22]]
+        set gate_y [- $nmos_base $gate_to_poly]
+        vwire metal1 $gx [y $s $gate_y] [y [- $s] $gate_y]
         via via1 $gx [y [expr {$nmos_gate eq "a" ? 1 : -1}] $axis_row]
         set row [expr {$pmos_gate eq "a" ? $row_gate : $row_gate_b}]
-        vwire metal1 $gx [y $s [+ $pmos_base $w 0.22]] [y $s $row]
+        vwire metal1 $gx [y $s [+ $pmos_base $w $gate_to_poly]] [y $s $row]
         via via1 $gx [y $s $row]
         incr i
     }
@@ -201,111 +232,105 @@ proc fill_mux::switch_unit {tag s x0 devices} {
 
 # REPLICA HALF
 # MRP or MRN, half of MRT, MRB and MRM, and MRS1 or MRS2 with half of MRD. LVS merges the halves.
+# Gate contacts face away from the axis.
 proc fill_mux::replica_half {tag s} {
-    variable nmos_base
-    variable pmos_base
-    variable axis_row
-    variable row_a
-    variable row_bias
-    variable row_rep
-    variable row_gate
-    variable row_gate_b
-    variable mrp_x
-    variable mrt_x
-    variable mrb_x
-    variable mrm_x
-    variable mrs_x
-    variable mrd_x
-
+    foreach name [info vars ::fill_mux::*] {
+        variable [namespace tail $name]
+    }
     set tail [y 1 $axis_row]
     set ground [y -1 $axis_row]
+    set reference [concat [mos $reference_w $bias_l 1 top] polycov $reference_polycov]
 
-    # Diode load, gate contacts away from the axis
-    set x [+ $mrp_x 0.15]
-    device ${tag}_load sg13_hv_nmos $s $x [+ $nmos_base 1.5] [mos 3 1 4 top]
-    for {set i 0} {$i <= 4} {incr i} {
-        set cx [contact_x $x 1 $i]
+    # Diode load
+    set x [+ $mrp_x $contact_edge]
+    set centre [+ $nmos_base [/ $load_w 2.0]]
+    set bar [+ $nmos_base $load_w $gate_to_poly]
+    device ${tag}_load sg13_hv_nmos $s $x $centre [mos $load_w $load_l $load_nf top]
+    for {set i 0} {$i <= $load_nf} {incr i} {
+        set cx [contact_x $x $load_l $i]
         if {$i % 2 == 0} {
-            vwire metal1 $cx [y $s [+ $nmos_base 1.5]] [y $s [+ $nmos_base 3 0.22]]
+            vwire metal1 $cx [y $s $centre] [y $s $bar]
         } else {
-            vwire metal1 $cx [y $s [+ $nmos_base 1.5]] $tail
+            vwire metal1 $cx [y $s $centre] $tail
             via via1 $cx $tail
         }
     }
-    vwire metal1 $x [y $s [+ $nmos_base 3]] [y $s [+ $pmos_base 1.25]]
+    vwire metal1 $x [y $s $bar] [y $s [+ $pmos_base [/ $bias_w 2.0]]]
     via via1 $x [y $s $row_rep]
 
     # Tail half
-    set x [+ $mrt_x 0.15]
-    device ${tag}_tail sg13_hv_nmos $s $x [+ $nmos_base 1.25] [mos 2.5 2 4 top]
-    for {set i 0} {$i <= 4} {incr i} {
-        set cx [contact_x $x 2 $i]
-        if {$i % 2 == 0} {set row $tail} else {set row $ground}
-        vwire metal1 $cx [y $s [+ $nmos_base 1.25]] $row
+    set x [+ $mrt_x $contact_edge]
+    set centre [+ $nmos_base [/ $bias_w 2.0]]
+    set bar [+ $nmos_base $bias_w $gate_to_poly]
+    device ${tag}_tail sg13_hv_nmos $s $x $centre [mos $bias_w $bias_l $tail_nf top]
+    for {set i 0} {$i <= $tail_nf} {incr i} {
+        set cx [contact_x $x $bias_l $i]
+        set row [expr {$i % 2 == 0 ? $tail : $ground}]
+        vwire metal1 $cx [y $s $centre] $row
         via via1 $cx $row
     }
-    set gx [gate_x $x 2 0]
-    vwire metal1 $gx [y $s [+ $nmos_base 2.5 0.22]] [y $s $row_a]
+    set gx [gate_x $x $bias_l 0]
+    vwire metal1 $gx [y $s $bar] [y $s $row_a]
     via via1 $gx [y $s $row_a]
 
     # Bias diode half
-    set x [+ $mrb_x 0.15]
-    device ${tag}_bias sg13_hv_nmos $s $x [+ $nmos_base 1.25] [mos 2.5 2 2 top]
-    for {set i 0} {$i <= 2} {incr i} {
-        set cx [contact_x $x 2 $i]
+    set x [+ $mrb_x $contact_edge]
+    device ${tag}_bias sg13_hv_nmos $s $x $centre [mos $bias_w $bias_l $mirror_nf top]
+    for {set i 0} {$i <= $mirror_nf} {incr i} {
+        set cx [contact_x $x $bias_l $i]
         if {$i % 2 == 0} {
-            vwire metal1 $cx [y $s [+ $nmos_base 1.25]] [y $s [+ $nmos_base 2.5 0.22]]
+            vwire metal1 $cx [y $s $centre] [y $s $bar]
         } else {
-            vwire metal1 $cx [y $s [+ $nmos_base 1.25]] $ground
+            vwire metal1 $cx [y $s $centre] $ground
             via via1 $cx $ground
         }
     }
-    vwire metal1 $x [y $s [+ $nmos_base 2.5]] [y $s $row_a]
+    vwire metal1 $x [y $s $bar] [y $s $row_a]
     via via1 $x [y $s $row_a]
 
     # PMOS reference sink half
-    set x [+ $mrm_x 0.15]
-    device ${tag}_sink sg13_hv_nmos $s $x [+ $nmos_base 0.25] \
-        [concat [mos 0.5 2 1 top] polycov 30]
-    vwire metal1 $x [y $s [+ $nmos_base 0.25]] [y $s $row_bias]
+    set x [+ $mrm_x $contact_edge]
+    set centre [+ $nmos_base [/ $reference_w 2.0]]
+    device ${tag}_sink sg13_hv_nmos $s $x $centre $reference
+    vwire metal1 $x [y $s $centre] [y $s $row_bias]
     via via1 $x [y $s $row_bias]
-    set cx [contact_x $x 2 1]
-    vwire metal1 $cx [y $s [+ $nmos_base 0.25]] $ground
+    set cx [contact_x $x $bias_l 1]
+    vwire metal1 $cx [y $s $centre] $ground
     via via1 $cx $ground
-    set gx [gate_x $x 2 0]
-    vwire metal1 $gx [y $s [+ $nmos_base 0.5 0.22]] [y $s $row_a]
+    set gx [gate_x $x $bias_l 0]
+    vwire metal1 $gx [y $s [+ $nmos_base $reference_w $gate_to_poly]] [y $s $row_a]
     via via1 $gx [y $s $row_a]
 
-    # Source, drains down to rep, sources up to the avdd row on Metal2
-    set x [+ $mrs_x 0.15]
-    device ${tag}_source sg13_hv_pmos $s $x [+ $pmos_base 1.25] [mos 2.5 2 4 top]
-    for {set i 0} {$i <= 4} {incr i} {
-        set cx [contact_x $x 2 $i]
+    # Source, drains down to the rep row, sources up to the avdd row on Metal2
+    set x [+ $mrs_x $contact_edge]
+    set centre [+ $pmos_base [/ $bias_w 2.0]]
+    device ${tag}_source sg13_hv_pmos $s $x $centre [mos $bias_w $bias_l $source_nf top]
+    for {set i 0} {$i <= $source_nf} {incr i} {
+        set cx [contact_x $x $bias_l $i]
         if {$i % 2 == 0} {
-            vwire metal1 $cx [y $s [+ $pmos_base 1.25]] [y $s $row_rep]
+            vwire metal1 $cx [y $s $centre] [y $s $row_rep]
             via via1 $cx [y $s $row_rep]
         } else {
-            via via1 $cx [y $s [+ $pmos_base 1.25]]
-            vwire metal2 $cx [y $s [+ $pmos_base 1.25]] [y $s $row_gate]
+            via via1 $cx [y $s $centre]
+            vwire metal2 $cx [y $s $centre] [y $s $row_gate]
         }
     }
-    set gx [gate_x $x 2 0]
-    vwire metal1 $gx [y $s [+ $pmos_base 2.5 0.22]] [y $s $row_gate_b]
+    set gx [gate_x $x $bias_l 0]
+    vwire metal1 $gx [y $s [+ $pmos_base $bias_w $gate_to_poly]] [y $s $row_gate_b]
     via via1 $gx [y $s $row_gate_b]
 
     # PMOS reference half
-    # Its source via is lifted clear of the int row, which runs under the short diffusion
-    set x [+ $mrd_x 0.15]
-    device ${tag}_ref sg13_hv_pmos $s $x [+ $pmos_base 0.25] \
-        [concat [mos 0.5 2 1 top] polycov 30]
-    vwire metal1 $x [y $s [+ $pmos_base 0.25]] [y $s $row_gate_b]
+    set x [+ $mrd_x $contact_edge]
+    set centre [+ $pmos_base [/ $reference_w 2.0]]
+    device ${tag}_ref sg13_hv_pmos $s $x $centre $reference
+    vwire metal1 $x [y $s $centre] [y $s $row_gate_b]
     via via1 $x [y $s $row_gate_b]
-    set gx [gate_x $x 2 0]
-    vwire metal1 $gx [y $s [+ $pmos_base 0.5 0.22]] [y $s $row_gate_b]
+    set gx [gate_x $x $bias_l 0]
+    vwire metal1 $gx [y $s [+ $pmos_base $reference_w $gate_to_poly]] [y $s $row_gate_b]
     via via1 $gx [y $s $row_gate_b]
-    set cx [contact_x $x 2 1]
-    set lift [+ $pmos_base 0.9]
-    vwire metal1 $cx [y $s [+ $pmos_base 0.25]] [y $s $lift]
+    set cx [contact_x $x $bias_l 1]
+    set lift [+ $pmos_base $source_lift]
+    vwire metal1 $cx [y $s $centre] [y $s $lift]
     via via1 $cx [y $s $lift]
     vwire metal2 $cx [y $s $lift] [y $s $row_gate]
 }
@@ -314,13 +339,14 @@ proc fill_mux::replica_half {tag s} {
 proc fill_mux::tap_edge {diff cont x1 y1 x2 y2 contacted} {
     variable tap
     variable tap_cut
+    variable tap_metal
     lassign [list [min $x1 $x2] [min $y1 $y2] [max $x1 $x2] [max $y1 $y2]] x1 y1 x2 y2
     rect $diff $x1 $y1 $x2 $y2
     if {!$contacted} {
         return
     }
     set inset [/ [- $tap $tap_cut] 2.0]
-    set metal_inset [/ [- $tap 0.3] 2.0]
+    set metal_inset [/ [- $tap $tap_metal] 2.0]
     if {[- $x2 $x1] > [- $y2 $y1]} {
         rect metal1 $x1 [+ $y1 $metal_inset] $x2 [- $y2 $metal_inset]
         rect $cont [+ $x1 $inset] [+ $y1 $inset] [- $x2 $inset] [- $y2 $inset]
@@ -332,9 +358,11 @@ proc fill_mux::tap_edge {diff cont x1 y1 x2 y2 contacted} {
 
 proc fill_mux::tap_island {cont x yc} {
     variable island
+    variable island_length
     variable tap_cut
     set c [/ $tap_cut 2.0]
-    rect metal1 [- $x [/ $island 2.0]] [- $yc 0.25] [+ $x [/ $island 2.0]] [+ $yc 0.25]
+    set h [/ $island_length 2.0]
+    rect metal1 [- $x [/ $island 2.0]] [- $yc $h] [+ $x [/ $island 2.0]] [+ $yc $h]
     rect $cont [- $x $c] [- $yc $c] [+ $x $c] [+ $yc $c]
 }
 
@@ -346,12 +374,10 @@ proc fill_mux::draw {} {
     set top [* 2 $axis]
     set half [/ $track 2.0]
     set ring_east_out [+ $ring_east $tap]
-    set on_units [list $unit_on $unit_off]
-    set switch_w_half [/ $switch_w 2.0]
 
     # SWITCHES
-    # The short switch is split into two parallel halves, one in each half of the cell, so that
-    # rep_p and rep_n cross over once each and stay symmetric.
+    # The short switch is drawn as two parallel halves, one in each half of the cell. That way
+    # rep_p and rep_n each cross the axis once, along mirrored paths.
     foreach s {1 -1} tag {p n} {
         switch_unit on$tag $s $unit_on [list \
             [list $dummy_w b a $row_a $row_a] \
@@ -368,12 +394,12 @@ proc fill_mux::draw {} {
     }
 
     # AXIS ROWS
-    set first_gate [gate_x [+ $unit_on 0.15] $switch_l 0]
-    set last_gate [gate_x [+ $unit_off 0.15 [* 2 $device_pitch]] $switch_l 0]
+    set first_gate [gate_x [+ $unit_on $contact_edge] $switch_l 0]
+    set last_gate [gate_x [+ $unit_off $contact_edge [* 2 $device_pitch]] $switch_l 0]
     set short_end [+ $x_sh_b $half]
-    set tail_start [- [contact_x [+ $mrp_x 0.15] 1 1] $half]
-    set tail_end [+ [contact_x [+ $mrt_x 0.15] 2 4] $half]
-    set ground_start [- [contact_x [+ $mrt_x 0.15] 2 1] $half]
+    set tail_start [- [contact_x [+ $mrp_x $contact_edge] $load_l 1] $half]
+    set tail_end [+ [contact_x [+ $mrt_x $contact_edge] $bias_l $tail_nf] $half]
+    set ground_start [- [contact_x [+ $mrt_x $contact_edge] $bias_l 1] $half]
     foreach s {1 -1} {
         hrow $s $axis_row [- $first_gate $half] [+ $last_gate $half]
         hrow $s $axis_row [- $x_sh $half] $short_end
@@ -382,19 +408,19 @@ proc fill_mux::draw {} {
     hrow -1 $axis_row $ground_start [+ $x_vss [/ $strap 2.0]]
 
     # SIGNAL AND GATE ROWS
-    set a_end [+ [contact_x [+ $unit_off 0.15 $device_pitch] $switch_l 0] $half]
-    set far_end [+ [contact_x [+ $unit_short 0.15 $device_pitch] $switch_l 1] $half]
-    set rep_start [- [contact_x [+ $unit_off 0.15 $device_pitch] $switch_l 1] $half]
-    set rep_end [+ [contact_x [+ $mrs_x 0.15] 2 4] $half]
-    set int_start [- [contact_x [+ $unit_on 0.15 $device_pitch] $switch_l 1] $half]
-    set ib_end [+ [gate_x [+ $mrm_x 0.15] 2 0] $half]
-    set bias_end [+ $mrm_x 0.15 $half]
-    set gate_end [+ [gate_x [+ $unit_off 0.15 $device_pitch] $switch_l 0] $half]
-    set gate_b_start [- [gate_x [+ $unit_on 0.15 $device_pitch] $switch_l 0] $half]
-    set short_gate_end [+ [gate_x [+ $unit_short 0.15] $switch_l 0] $half]
-    set short_gate_b_start [- [gate_x [+ $unit_short 0.15 $device_pitch] $switch_l 0] $half]
-    set avdd_start [- [contact_x [+ $mrs_x 0.15] 2 1] $half]
-    set bp_start [- [gate_x [+ $mrs_x 0.15] 2 0] $half]
+    set a_end [+ [contact_x [+ $unit_off $contact_edge $device_pitch] $switch_l 0] $half]
+    set far_end [+ [contact_x [+ $unit_short $contact_edge $device_pitch] $switch_l 1] $half]
+    set rep_start [- [contact_x [+ $unit_off $contact_edge $device_pitch] $switch_l 1] $half]
+    set rep_end [+ [contact_x [+ $mrs_x $contact_edge] $bias_l $source_nf] $half]
+    set int_start [- [contact_x [+ $unit_on $contact_edge $device_pitch] $switch_l 1] $half]
+    set ib_end [+ [gate_x [+ $mrm_x $contact_edge] $bias_l 0] $half]
+    set bias_end [+ $mrm_x $contact_edge $half]
+    set gate_end [+ [gate_x [+ $unit_off $contact_edge $device_pitch] $switch_l 0] $half]
+    set gate_b_start [- [gate_x [+ $unit_on $contact_edge $device_pitch] $switch_l 0] $half]
+    set short_gate_end [+ [gate_x [+ $unit_short $contact_edge] $switch_l 0] $half]
+    set short_gate_b_start [- [gate_x [+ $unit_short $contact_edge $device_pitch] $switch_l 0] $half]
+    set avdd_start [- [contact_x [+ $mrs_x $contact_edge] $bias_l 1] $half]
+    set bp_start [- [gate_x [+ $mrs_x $contact_edge] $bias_l 0] $half]
     foreach s {1 -1} {
         hrow $s $row_a 0 $a_end
         hrow $s $row_a [- $x_cross_p $half] $far_end
@@ -446,7 +472,7 @@ proc fill_mux::draw {} {
     label_pin vss metal3 0 0 $width $rail
     label_pin avdd metal3 0 [- $top $rail] $width $top
     set ring_y [y 1 [+ $nring_outer [/ $tap 2.0]]]
-    for {set x 3.0} {$x < $ring_east} {set x [+ $x 4.0]} {
+    for {set x $rail_via_start} {$x < $ring_east} {set x [+ $x $rail_via_pitch]} {
         via via1 $x $ring_y
         vwire metal2 $x $ring_y [+ [- $top $rail] $via_pad]
         via via2 $x [+ [- $top $rail] [/ $via_pad 2.0]]
@@ -459,10 +485,10 @@ proc fill_mux::draw {} {
     }
 
     # GATE SPINES
-    # Every vertical Metal3 line runs from the n half's outer gate row to the p half's, so the a,
-    # int and rep rows of both halves cross the same lines.
+    # Every vertical Metal3 line spans both outer gate rows, which keeps the crossings of the a,
+    # int and rep rows equal in the two halves.
     set spine_top [+ [y 1 $row_gate_b] $half]
-    set south_via [+ $rail 0.25 $half]
+    set south_via [+ $rail $rail_gap $half]
     foreach x [list $x_on $x_on_b $x_sh $x_sh_b $x_ib] \
             name {on on_b sh sh_b ib} \
             axis_side {1 -1 1 -1 0} \
