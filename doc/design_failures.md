@@ -195,3 +195,11 @@ With the two shifters the handover bench's operating point failed at ss_cold ("t
 A tail mirror and trim units lengthened from L 2 um to 8 um at the same W/L (16 times the gate area) brought the trim_match Monte Carlo's tail-ratio sigma at ss_cold from 2.90 % to 0.71 % and its drift sigma from tt from 0.81 % to 0.14 %. MNB0's gate also biases MNB1, MNB2, MNCT and MNCT2, which stayed at L 2 um, and the longer MNB0 raised that gate by 11.3 mV at ss_cold. The channel's supply current there rose from 58.8 to 70.8 uA and its free output common mode from 1.527 to 1.649 V. That change was not taken.
 
 Every ib-gated device at L 8 um (MNB0, MNB1, MNB2, the tail, its trim units and the CMFB tails MNCT and MNCT2, all at their old W/L) kept the currents and met the Monte Carlo, but channel_gm read the replica CMFB margin as 55.0, 54.8 and 54.5 deg at tt, ss_cold and ff_hot, against 64.0, 64.2 and 63.3 before. With MNCT and MNCT2 back at 20/2 um and the others at L 8 um, channel_gm at tt reads 61.6 deg and a supply current within 1.2 % of the all-L-8 figure, so the CMFB tails at L 8 um, four times wider, had cost those 6 deg; their larger drains on the CMFB pairs' sources are the likely cause, not checked further. The CMFB tails' current needs no matching, so they stay at L 2 um. The powerup bench, whose macro carries the larger gate on each ib node, ran at the three corners (README, results table); bias_start loads the bias with small diodes and does not see it.
+
+## chopper tap ring against the switch gates
+
+The first chopper layout failed pSD.j and pSD.j1 (pSD within 0.40 um of an NMOS gate in ThickGateOx), because the p-tap ring's implant came within 0.25 um of each switch gate, and pSD.e with Cnt.g1 and Cnt.g2, because Magic grows pSD 0.4 um round every sg13_hv_pmos gate and the PMOS implant ran onto the n-tap ring. Both rings now sit 1.01 um from their row's centre line. The dummies' outer contacts had Metal2 pads of 0.088 um², under the 0.144 um² of M2.d, and now have no via, since their Metal1 short carries them.
+
+## fill_mux rings and rails
+
+The mirrored n half of fill_mux got its tap ring from the p half's coordinates with top and bottom swapped, so the contact insets grew past the diffusion (240 Cnt.c errors); the ring helper now sorts its corners. The n-well enclosed the n-tap by 0.4 um where NW.e1 asks 0.62 um inside ThickGateOx. The inner ring edges had no contacts where the device columns cross them, which broke LU.d; single-contact islands at most 12 um apart now tie them. A via pad of the replica's PMOS diode landed on the int track below it and shorted avdd to int_p and int_n in LVS; the pad now sits 0.9 um higher.
