@@ -11,7 +11,7 @@ RTL := $(wildcard rtl/*.sv)
 RTL_TESTS := $(wildcard tests/*_tb.sv)
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(filter-out layout/write.tcl,$(wildcard layout/*.tcl)))
 
-.PHONY: all setup netlists rtl layout test test-python test-rtl signoff pending check sim step-plot crossings clean
+.PHONY: all setup netlists rtl layout layout-picture test test-python test-rtl signoff pending check sim step-plot crossings clean
 
 all: netlists rtl layout
 
@@ -50,6 +50,10 @@ build/gds/%.gds: layout/%.tcl layout/write.tcl layout/gds_marks.py $(filter-out 
 	@grep '^$*: bounding box' build/layout/$*.log
 	@test -s build/gds/$*.raw.gds || { echo "Magic wrote no GDS for $*"; exit 1; }
 	$(PYTHON_EXE) layout/gds_marks.py build/gds/$*.raw.gds $@
+
+# The channel's picture for the datasheet, from the GDS that the layout target writes
+layout-picture: build/gds/fill_channel.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/fill_channel_layout.png
 
 # TESTS
 test: test-python test-rtl
