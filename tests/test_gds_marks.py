@@ -31,7 +31,7 @@ READ = textwrap.dedent("""
             index = layout.find_layer(*layer)
             if index is None:
                 continue
-            box = cell.shapes(index).bbox()
+            box = db.Region(cell.shapes(index)).bbox()
             if not box.empty():
                 print(cell.name, f"{layer[0]}/{layer[1]}", box.left, box.bottom, box.right, box.top)
 """)
