@@ -26,6 +26,7 @@ namespace eval chop_ota {
     variable pair_ring_gap 0.9
     variable fold_offset 2.5             ;# fold risers either side of the axis
     variable centre_gap 4.0
+    variable pair_clearance 1.2          ;# keeps the in_n track off the top tracks of the tail array
     variable pin_fanout
     array set pin_fanout {out_n 0.6 cmfb 2.5 out_p 4.5}   ;# distance of each output step from the east edge
 
@@ -82,7 +83,7 @@ namespace eval chop_ota {
     }
     variable pattern_net
     array set pattern_net {T tail B ib P vbp C vcp 3 bit3 2 bit2 1 bit1 0 bit0}
-    variable slot_order {ib tail vbp vcp bit3 bit2 bit1 bit0}
+    variable slot_order {vcp bit3 bit2 bit1 bit0}
 
     # trim switches, gates above the south pins
     variable switch_pitch 4.0
@@ -343,7 +344,7 @@ namespace eval chop_ota {
         use tail_rows tail_fingers tail_ring_x tail_row_pitch tail_slots tail_w tail_l tail_pattern
         use pattern_net slot_order
         use switch_pitch switch_first switch_order switch_gate switch_drain switch_bit switch_y
-        use pair_width pair_height pair_shift dummy_width dummy_gap pair_ring_gap fold_offset centre_gap
+        use pair_clearance pair_width pair_height pair_shift dummy_width dummy_gap pair_ring_gap fold_offset centre_gap
         use res_segment res_count res_top_count res_spacing small_width small_gap
         use p3_start mpf_gap bias_gap pin_fanout sink_width cmfb_tail_width cascode_size small_pmos_size
         use bias_height bias_west nwell_gap rail_gap rail_tie_pitch
@@ -409,19 +410,23 @@ namespace eval chop_ota {
             set ring_top [expr {[lindex [bounds $name] 3] - $ring_nmos}]
             set letters [lindex $tail_pattern $row]
 
-            # drain tracks of this row, in slot order
+            # Drain tracks of this row. The tail track gets the short vcp or trim track as its only
+            # neighbour, which keeps the tail node off the full-length ib and vbp tracks.
             set present [lmap letter [split $letters ""] {set pattern_net($letter)}]
-            set nets {}
+            set short {}
             foreach net $slot_order {
-                if {$net eq "ib" || $net in $present} {lappend nets $net}
+                if {$net ni {tail ib vbp} && $net in $present} {lappend short $net}
             }
-            if {[llength $nets] > $tail_slots} {error "row $row needs [llength $nets] tracks"}
+            if {[llength $short] < 1 || [llength $short] > 2} {error "row $row has [llength $short] short tracks"}
+            set nets [list tail [lindex $short 0] ib vbp [lindex $short 1]]
             array unset slot
             array unset east
             set slot_index 0
             foreach net $nets {
-                set slot($net) [expr {$ring_top + $track_pitch + $slot_index * $track_pitch}]
-                set east($net) $gx
+                if {$net ne ""} {
+                    set slot($net) [expr {$ring_top + $track_pitch + $slot_index * $track_pitch}]
+                    set east($net) $gx
+                }
                 incr slot_index
             }
 
@@ -438,7 +443,7 @@ namespace eval chop_ota {
             }
             gate_via $gx $gy
             stub_to $gx $gy $slot(ib) 0.2
-            foreach net $nets {
+            foreach net [array names slot] {
                 hwire m3 $slot($net) [expr {$riser($net) - 0.15}] [expr {$east($net) + 0.15}]
                 riser_tie $net $slot($net)
             }
@@ -460,7 +465,7 @@ namespace eval chop_ota {
         # INPUT PAIR
         # Cross-quad: the top row is MIP then MIN, the bottom row MIN then MIP, with the bottom row shifted
         # by pair_shift so that the stubs of the two rows pass each other in the middle channel.
-        set pair_bottom [channel_open pair_low [expr {$array_top + 0.3}] {in_n in_p}]
+        set pair_bottom [channel_open pair_low [expr {$array_top + $pair_clearance}] {in_n in_p}]
         set base [expr {$pair_bottom + 0.9}]
         set pair_params {w 4.2 l 1.34 nf 2 guard 0 conn_gates 0 viagate 0}
         set dummy_params {w 4.2 l 1.34 nf 1 guard 0 viagate 0 viasrc 0 viadrn 0}
