@@ -13,16 +13,25 @@ namespace eval channel {
     variable rail 3.0
     variable track_pitch 1.5
     variable track_clear 4.0          ;# from the cells' south edge to the first control track
-    variable bus_clear 6.0            ;# from the tallest cell to the avdd bus
+    variable bus_clear 6.0            ;# from the highest cell to the avdd bus
     variable strap 3.0                ;# Metal4 avdd straps
 
     # CELLS
-    # Placed west to east in signal order, on a common south edge, so their vss rails line up.
+    # West to east in signal order. chop_ota sits on the channel's south edge. Each other cell is
+    # raised until the middle of its pin pair is level with the middle of the pair it joins, so
+    # that the swapped input nodes and the outputs take short links. vss reaches a raised cell
+    # through a Metal4 strap from the channel's south rail.
     variable placement {
         xinput chopper
         xota chop_ota
         xoutput chopper
         xmux fill_mux
+    }
+    variable levels {
+        xota {}
+        xinput {b_p b_n xota/in_p xota/in_n}
+        xoutput {a_p a_n xota/out_p xota/out_n}
+        xmux {a_p a_n xoutput/b_p xoutput/b_n}
     }
 
     # LINKS
@@ -108,7 +117,7 @@ proc draw_fill_channel {} {
 }
 
 proc channel::draw {} {
-    variable placement; variable links; variable tracks; variable taps; variable west_ports; variable east_ports
+    variable placement; variable levels; variable links; variable tracks; variable taps; variable west_ports; variable east_ports
     variable channel_margin; variable cell_gap; variable column_offset; variable column_pitch; variable wire
     variable rail; variable track_pitch; variable track_clear; variable bus_clear; variable strap
 
@@ -132,18 +141,33 @@ proc channel::draw {} {
 
     # PLACEMENT
     set x $channel_margin
-    set tallest 0
     foreach {instance cell} $placement {
-        box values $x 0 $x 0
-        getcell $cell
-        identify $instance
+        set cell_of($instance) $cell
         set west($instance) $x
         set east($instance) [expr {$x + $width($cell)}]
-        set top($instance) $height($cell)
-        set tallest [expr {max($tallest, $height($cell))}]
         set x [expr {$x + $width($cell) + $cell_gap}]
     }
     set channel_east [expr {$x - $cell_gap + $channel_margin}]
+
+    set highest 0
+    foreach {instance level} $levels {
+        set cell $cell_of($instance)
+        set y 0
+        if {[llength $level]} {
+            lassign $level own_p own_n other_p other_n
+            load $cell
+            set own [expr {([lindex [pin $own_p] 1] + [lindex [pin $own_n] 1]) / 2.0}]
+            load fill_channel
+            set other [expr {([lindex [pin $other_p] 1] + [lindex [pin $other_n] 1]) / 2.0}]
+            set y [expr {round(($other - $own) * 100.0) / 100.0}]
+        }
+        box values $west($instance) $y $west($instance) $y
+        getcell $cell
+        identify $instance
+        set bottom($instance) $y
+        set top($instance) [expr {$y + $height($cell)}]
+        set highest [expr {max($highest, $top($instance))}]
+    }
 
     # LINKS
     foreach link $links {
@@ -207,11 +231,12 @@ proc channel::draw {} {
     }
 
     # SUPPLIES
-    # vss joins the cells' south rails. avdd runs above the tallest cell, and a Metal4 strap
-    # drops from it to each cell's north rail.
+    # vss runs along the channel's south edge and avdd above the highest cell. Metal4 straps drop
+    # from the avdd bus to each cell's north rail and rise from the vss rail to a raised cell's
+    # south rail.
     rect metal3 0 0 $channel_east $rail
     label vss FreeSans 0.5 0 0 0 c metal3
-    set bus_low [expr {$tallest + $bus_clear}]
+    set bus_low [expr {$highest + $bus_clear}]
     set bus_high [expr {$bus_low + $rail}]
     rect metal3 0 $bus_low $channel_east $bus_high
     label avdd FreeSans 0.5 0 0 0 c metal3
@@ -223,5 +248,11 @@ proc channel::draw {} {
         rect metal4 $x0 $rail_low $x1 $bus_high
         rect via3 $x0 $rail_low $x1 $top($instance)
         rect via3 $x0 $bus_low $x1 $bus_high
+        if {$bottom($instance) > 0} {
+            set rail_high [expr {$bottom($instance) + $rail}]
+            rect metal4 $x0 0 $x1 $rail_high
+            rect via3 $x0 0 $x1 $rail
+            rect via3 $x0 $bottom($instance) $x1 $rail_high
+        }
     }
 }

@@ -49,22 +49,26 @@ Xwire_int_p int_p vss cparasitic C=10f
 Xwire_int_n int_n vss cparasitic C=10f
 
 * KNOWN CAPACITANCE
-* The same chopper with a 38.3 fF cap_cmim (1.5 fF/um2 and 40 aF/um at tt) across its OTA side in
-* place of chop_ota, and a bare chopper, each from its own shifter. Their difference must read the
-* capacitor.
+* The chopper with a 38.3 fF cap_cmim (1.5 fF/um2 and 40 aF/um at tt) across its OTA side in place
+* of chop_ota, and a bare chopper, each from its own shifter. Their difference must read the
+* capacitor. Both are the chopper's schematic, because the drawn channel's extraction holds no
+* chopper of its own.
+.subckt test_chopper avdd vss a_p a_n b_p b_n ph ph_b
+.include $ROOT/build/netlists/chopper.spice
+.ends test_chopper
 Rch_test ch_source ch_test_low 1k
 Xshift_test dvdd avdd vss ch_test_low ch_test ch_test_b level_shifter
 Vsense_test p_drive p_test 0
 Rtest_p p_test test_inp 1k
 Rtest_n n_drive test_inn 1k
-Xtest avdd vss test_inp test_inn test_a test_b ch_test ch_test_b chopper
+Xtest avdd vss test_inp test_inn test_a test_b ch_test ch_test_b test_chopper
 Xknown test_a test_b cap_cmim w=5e-6 l=5e-6 m=1
 Rch_bare ch_source ch_bare_low 1k
 Xshift_bare dvdd avdd vss ch_bare_low ch_bare ch_bare_b level_shifter
 Vsense_bare p_drive p_bare 0
 Rbare_p p_bare bare_inp 1k
 Rbare_n n_drive bare_inn 1k
-Xbare avdd vss bare_inp bare_inn bare_a bare_b ch_bare ch_bare_b chopper
+Xbare avdd vss bare_inp bare_inn bare_a bare_b ch_bare ch_bare_b test_chopper
 
 * CHARGE COUNTERS
 * Each zero-volt source's current is copied into 1 pF, so that the solver itself integrates the
