@@ -45,7 +45,10 @@ namespace eval channel {
 
     # CONTROL TRACKS
     # Metal3 tracks under the cells, from the top down, each ending at the west edge in its port.
-    variable tracks {ch ch_b on on_b sh sh_b ib ib_rep t3 t2 t1 t0 tb3 tb2 tb1 tb0}
+    # vss shields keep the chopping phases off the selects, and the selects and shorts off the
+    # bias lines.
+    variable tracks {ch ch_b shield_chop on on_b sh sh_b shield_bias ib ib_rep t3 t2 t1 t0 tb3 tb2 tb1 tb0}
+    variable shield_tie 2.5          ;# x of the Metal2 that ties each shield to the vss rail
     variable taps {
         xinput/ph ch      xinput/ph_b ch_b
         xoutput/ph ch     xoutput/ph_b ch_b
@@ -119,7 +122,7 @@ proc draw_fill_channel {} {
 proc channel::draw {} {
     variable placement; variable levels; variable links; variable tracks; variable taps; variable west_ports; variable east_ports
     variable channel_margin; variable cell_gap; variable column_offset; variable column_pitch; variable wire
-    variable rail; variable track_pitch; variable track_clear; variable bus_clear; variable strap
+    variable rail; variable track_pitch; variable track_clear; variable bus_clear; variable strap; variable shield_tie
 
     draw_chopper
     draw_chop_ota
@@ -225,7 +228,15 @@ proc channel::draw {} {
         via2_at $x $track_y($name)
         set track_end($name) [expr {max($track_end($name), $x)}]
     }
+    set longest [expr {max(1.0, [tcl::mathfunc::max {*}[lmap name $tracks {set track_end($name)}]])}]
     foreach name $tracks {
+        if {[string match shield_* $name]} {
+            horizontal metal3 0 $longest $track_y($name)
+            vertical metal2 $shield_tie $track_y($name) [expr {$rail / 2}]
+            via2_at $shield_tie $track_y($name)
+            via2_at $shield_tie [expr {$rail / 2}]
+            continue
+        }
         horizontal metal3 0 $track_end($name) $track_y($name)
         port $name metal3 0 [expr {$track_y($name) - $wire/2}] 1 [expr {$track_y($name) + $wire/2}]
     }
