@@ -24,9 +24,16 @@ namespace eval chop_ota {
     variable dummy_width 2.02
     variable dummy_gap 0.6
     variable pair_ring_gap 0.9
+    variable mnb3_gap 4.8                ;# pair ring line to MNB3, room for the fold_n riser
     variable fold_offset 2.5             ;# fold risers either side of the axis
     variable centre_gap 4.0
-    variable pair_clearance 1.2          ;# keeps the in_n track off the top tracks of the tail array
+    variable pair_clearance 1.65         ;# tail array top to the in_n track, clear of its top tracks
+    variable input_wire 0.2
+    variable input_ring_gap 0.6          ;# input track to the pair's ring line
+    variable jumper_wire 0.2
+    variable jumper_drop 0.47            ;# inner gate head of the top row to the in_p jumper
+    variable jumper_step 0.55            ;# in_p jumper to the in_n jumper
+    variable input_clearance 2.0         ;# in_top track to the first over_n0 track
     variable pin_fanout
     array set pin_fanout {out_n 0.6 cmfb 2.5 out_p 4.5}   ;# distance of each output step from the east edge
 
@@ -344,8 +351,9 @@ namespace eval chop_ota {
         use tail_rows tail_fingers tail_ring_x tail_row_pitch tail_slots tail_w tail_l tail_pattern
         use pattern_net slot_order
         use switch_pitch switch_first switch_order switch_gate switch_drain switch_bit switch_y
-        use pair_clearance pair_width pair_height pair_shift dummy_width dummy_gap pair_ring_gap fold_offset centre_gap
-        use res_segment res_count res_top_count res_spacing small_width small_gap
+        use pair_clearance input_wire input_ring_gap input_clearance jumper_wire jumper_drop jumper_step
+        use pair_width pair_height pair_shift dummy_width dummy_gap pair_ring_gap fold_offset centre_gap
+        use mnb3_gap res_segment res_count res_top_count res_spacing small_width small_gap
         use p3_start mpf_gap bias_gap pin_fanout sink_width cmfb_tail_width cascode_size small_pmos_size
         use bias_height bias_west nwell_gap rail_gap rail_tie_pitch
 
@@ -465,8 +473,8 @@ namespace eval chop_ota {
         # INPUT PAIR
         # Cross-quad: the top row is MIP then MIN, the bottom row MIN then MIP, with the bottom row shifted
         # by pair_shift so that the stubs of the two rows pass each other in the middle channel.
-        set pair_bottom [channel_open pair_low [expr {$array_top + $pair_clearance}] {in_n in_p}]
-        set base [expr {$pair_bottom + 0.9}]
+        set in_low [expr {$array_top + $pair_clearance}]
+        set base [expr {$in_low + $input_ring_gap}]
         set pair_params {w 4.2 l 1.34 nf 2 guard 0 conn_gates 0 viagate 0}
         set dummy_params {w 4.2 l 1.34 nf 1 guard 0 viagate 0 viasrc 0 viadrn 0}
         set row_y(B) [expr {$base + $pair_ring_gap}]
@@ -498,9 +506,7 @@ namespace eval chop_ota {
 
         set fold_riser_p [expr {$ring_west - 1.0}]
         set fold_riser_n [expr {$ring_east + 1.0}]
-        set in_link_p [expr {$ring_west - 1.8}]
-        set in_link_n [expr {$ring_east + 1.8}]
-        set in_top [expr {$ring_top + 0.6}]
+        set in_top [expr {$ring_top + $input_ring_gap}]
 
         array set pair_drain {T {fold_n tail fold_p} B {fold_p tail fold_n}}
         array set pair_gate {T {in_p in_n} B {in_n in_p}}
@@ -509,34 +515,39 @@ namespace eval chop_ota {
             foreach x $xs net $pair_drain($row) {
                 attach pair_mid $net $x $cy $thin_stub
             }
-            foreach finger {0 1} net $pair_gate($row) {
-                lassign [terminal PAIR_$row G$finger] gx gy
-                if {$row eq "T"} {
-                    gate_via $gx $gy
-                    stub_to $gx $gy $in_top $thin_stub
-                    set in_reach_top($net) $gx
-                } else {
-                    set gy [expr {2 * $cy - $gy}]
-                    gate_via $gx $gy
-                    attach pair_low $net $gx $gy $thin_stub
-                }
+            foreach finger {0 1} {
+                lassign [terminal PAIR_$row G$finger] finger_x($row$finger) gy
+                set head_outer($row) [expr {$row eq "T" ? $gy : 2 * $cy - $gy}]
+                set head_inner($row) [expr {$row eq "T" ? 2 * $cy - $gy : $gy}]
             }
         }
-        # in_p links its two tracks on the west, in_n on the east
-        hwire m3 $in_top 0 [expr {$in_reach_top(in_p) + 0.15}]
-        hwire m3 $in_top [expr {$in_reach_top(in_n) - 0.15}] [expr {$in_link_n + 0.15}]
-        via2 $in_link_p $in_top
-        via2 $in_link_n $in_top
-        stub_to $in_link_p $in_top [track_y pair_low in_p]
-        stub_to $in_link_n $in_top [track_y pair_low in_n]
-        track_extend pair_low in_p $in_link_p
-        track_extend pair_low in_n $in_link_n
-        track_extend pair_low in_n 0.15
+
+        # in_p comes in over the ring to its top gate, in_n under it to its bottom gate
+        gate_via $finger_x(T0) $head_outer(T)
+        stub_to $finger_x(T0) $head_outer(T) $in_top $thin_stub
+        gate_via $finger_x(B0) $head_outer(B)
+        stub_to $finger_x(B0) $head_outer(B) $in_low $thin_stub
+        set end [expr {$input_wire / 2.0}]
+        hwire m3 $in_top 0 [expr {$finger_x(T0) + $end}] $input_wire
+        hwire m3 $in_low 0 [expr {$finger_x(B0) + $end}] $input_wire
         pin in_p m2 0 [expr {$in_top - 0.5}] 1.0 [expr {$in_top + 0.5}]
         via2 0.5 $in_top
-        pin in_n m2 0 [expr {[track_y pair_low in_n] - 0.5}] 1.0 [expr {[track_y pair_low in_n] + 0.5}]
-        via2 0.5 [track_y pair_low in_n]
-        close_channel pair_low
+        pin in_n m2 0 [expr {$in_low - 0.5}] 1.0 [expr {$in_low + 0.5}]
+        via2 0.5 $in_low
+
+        # Jumpers between the rows join each input's second gate through the inner gate heads. They
+        # cross once, so in_n hops over the in_p jumper on Metal2 under its own top gate head.
+        set jump_p [expr {$head_inner(T) - $jumper_drop}]
+        set jump_n [expr {$jump_p - $jumper_step}]
+        set half [expr {$jumper_wire / 2.0}]
+        vwire m1 $finger_x(T0) [expr {$jump_p - $half}] $head_inner(T) $jumper_wire
+        hwire m1 $jump_p [expr {$finger_x(T0) - $half}] [expr {$finger_x(B1) + $half}] $jumper_wire
+        vwire m1 $finger_x(B1) $head_inner(B) [expr {$jump_p + $half}] $jumper_wire
+        gate_via $finger_x(T1) $head_inner(T)
+        vwire m2 $finger_x(T1) $jump_n $head_inner(T) $thin_stub
+        via1 $finger_x(T1) $jump_n 0.15 0.15 0.1 0.15
+        hwire m1 $jump_n [expr {$finger_x(B0) - $half}] [expr {$finger_x(T1) + $half}] $jumper_wire
+        vwire m1 $finger_x(B0) $head_inner(B) [expr {$jump_n + $half}] $jumper_wire
 
         track_extend pair_mid fold_p $fold_riser_p
         track_extend pair_mid fold_n $fold_riser_n
@@ -548,12 +559,12 @@ namespace eval chop_ota {
         set res_box [device RDIV rhigh 11.0 [expr {$base - 0.48}] 0 w 0.5 l $res_segment nx $res_count bar 0 hv_guard 0 vias 0 res_spacing $res_spacing]
         set n0_top [lindex $res_box 3]
         set mnd_box [device MND sg13_hv_nmos [expr {[lindex $res_box 2] + 1.0}] [expr {$base - $ring_nmos}] 0 w 5 l 2 nf 1 guard 1 viagate 0]
-        set mnb3_box [device MNB3 sg13_hv_nmos [expr {$in_link_n + 3.0}] [expr {$base - $ring_nmos}] 0 w 4 l 0.5 nf 4 guard 1 conn_gates 1 viagate 0]
+        set mnb3_box [device MNB3 sg13_hv_nmos [expr {$ring_east + $mnb3_gap}] [expr {$base - $ring_nmos}] 0 w 4 l 0.5 nf 4 guard 1 conn_gates 1 viagate 0]
         set mnbs_box [device MNBS sg13_hv_nmos [expr {[lindex $mnb3_box 2] + 1.0}] [expr {$base - $ring_nmos}] 0 w 1 l 16 nf 1 guard 1 viagate 0]
         foreach box [list $mnd_box $mnb3_box $mnbs_box] {
             set n0_top [expr {max($n0_top, [lindex $box 3])}]
         }
-        set n0_top [expr {max($n0_top, $in_top + 0.3)}]
+        set n0_top [expr {max($n0_top, $in_top + $input_clearance - 0.75)}]
         hwire m1 $base $vss_strap_west [expr {$array_east + 0.21}] 0.16
 
         set over_n0_top [channel_open over_n0 [expr {$n0_top + 0.3}] {{vdiode fold_p fold_n} avdd vref vsink vcn ib}]
