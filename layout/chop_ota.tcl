@@ -669,7 +669,7 @@ namespace eval chop_ota {
         hwire m1 $n2_base $vss_strap_west [expr {$array_east + 0.21}] 0.16
         set n2_top [lindex [bounds MNS1] 3]
         set n2_ring_top [expr {$n2_top - $ring_nmos}]
-        set outputs_top [channel_open outputs [expr {$n2_top + 0.3}] {vcp out_p cmfb out_n {fold_p fold_n} cmd}]
+        set outputs_top [channel_open outputs [expr {$n2_top + 0.3}] {vcp {} out_p {} cmfb {} out_n {} {fold_p fold_n} cmd}]
 
         foreach side {p n} {
             if {$side eq "p"} {
