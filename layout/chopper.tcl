@@ -13,13 +13,11 @@ namespace eval chopper {
 
     # FLOORPLAN
     variable width 21.0
-    variable height 10.8
     variable rail 3.0
     variable pitch 1.34
     variable first_column 3.1
     variable columns 13
-    variable nmos_y 2.6
-    variable pmos_y 8.2
+    variable nmos_y 2.6             ;# the PMOS row mirrors it below the north edge
 
     # RINGS
     variable ring 0.3
@@ -31,13 +29,16 @@ namespace eval chopper {
     variable tie_pad 0.4            ;# Metal2 of a rail tie, for the minimum area
 
     # TRACKS, bottom to top on Metal3
-    variable tracks {ph vss b_p a_p a_n b_n avdd ph_b}
+    # Each row has its own pair of phase tracks, so that the gate columns stay out of the middle,
+    # where the b straps run.
+    variable tracks {ph ph_b vss b_p a_p a_n b_n avdd ph ph_b}
+    variable track_gaps {0.56 0.56 1.2 1.2 0.8 1.2 1.2 0.56 0.56}  ;# centre to centre, upwards
     variable track_y0 3.44
-    variable track_pitch 0.56
-    variable track_w 0.3
-    variable strap_w 0.3
+    variable phase_w 0.3
+    variable track_w 0.2
+    variable strap_w 0.2
     variable gate_strap_w 0.23
-    variable jog_y {x 6.10 y 4.90}
+    variable gate_stub 0.65         ;# shortest gate column, for the minimum Metal2 area
     variable via 0.2
     variable via_pad 0.3
     variable line_end 0.05          ;# metal past a via at the end of a line
@@ -57,6 +58,9 @@ namespace eval chopper {
         2 a_n b_n ph   ph_b
         4 a_n b_p ph_b ph
     }
+
+    variable height [expr {2 * $track_y0 + [tcl::mathop::+ {*}$track_gaps]}]
+    variable pmos_y [expr {$height - $nmos_y}]
 }
 
 # HELPERS
@@ -92,13 +96,18 @@ proc chopper::gap {index} {
     return [expr {[column $index] + $pitch / 2.0}]
 }
 
-proc chopper::track_y {name} {
+# A phase has a track for each row: the NMOS row takes the lower one, the PMOS row the upper one.
+proc chopper::track_y {name {row nmos}} {
     variable tracks
+    set found [lsearch -all -exact $tracks $name]
+    if {$found eq ""} {error "no track $name"}
+    return [track_at [lindex $found [expr {$row eq "nmos" ? 0 : "end"}]]]
+}
+
+proc chopper::track_at {index} {
+    variable track_gaps
     variable track_y0
-    variable track_pitch
-    set index [lsearch -exact $tracks $name]
-    if {$index < 0} {error "no track $name"}
-    return [expr {$track_y0 + $index * $track_pitch}]
+    return [expr {$track_y0 + [tcl::mathop::+ 0 {*}[lrange $track_gaps 0 [expr {$index - 1}]]]}]
 }
 
 proc chopper::pin_label {name layer x1 y1 x2 y2} {
@@ -163,24 +172,30 @@ proc chopper::merge {left y wide_side} {
     rect metal2 $x1 [expr {$y - $wide}] $x2 [expr {$y + $wide}]
 }
 
-# A net leaves the NMOS row in gap low, steps one column east on Metal1 at the jog level and
-# enters the PMOS row in the next gap. The track via goes on whichever part crosses the track.
-proc chopper::strap {low jog net} {
+proc chopper::riser {x y1 y2} {
+    variable strap_w
+    set h [expr {$strap_w / 2.0}]
+    rect metal2 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+# The b net joins the rows straight up its gap. The a net leaves the NMOS row one gap west of
+# it and enters the PMOS row one gap east, and its own track carries it across, so neither net
+# needs Metal1 between the rows.
+proc chopper::straps {base a b} {
     variable nmos_y
     variable pmos_y
-    variable strap_w
     variable via_pad
-    set h [expr {$strap_w / 2.0}]
     set p [expr {$via_pad / 2.0}]
-    set x_low [gap $low]
-    set x_high [gap [expr {$low + 1}]]
-    rect metal2 [expr {$x_low - $h}] $nmos_y [expr {$x_low + $h}] [expr {$jog + $p}]
-    rect metal2 [expr {$x_high - $h}] [expr {$jog - $p}] [expr {$x_high + $h}] $pmos_y
-    via_at via1 $x_low $jog
-    via_at via1 $x_high $jog
-    rect metal1 [expr {$x_low - $p}] [expr {$jog - $p}] [expr {$x_high + $p}] [expr {$jog + $p}]
-    set y [track_y $net]
-    via_at via2 [expr {$y < $jog ? $x_low : $x_high}] $y
+    set x [gap [expr {$base + 1}]]
+    riser $x $nmos_y $pmos_y
+    via_at via2 $x [track_y $b]
+    set y [track_y $a]
+    set x [gap $base]
+    riser $x $nmos_y [expr {$y + $p}]
+    via_at via2 $x $y
+    set x [gap [expr {$base + 2}]]
+    riser $x [expr {$y - $p}] $pmos_y
+    via_at via2 $x $y
 }
 
 # Tap ring of four sides under full-width Metal1, contacts clear of the corners.
@@ -222,9 +237,9 @@ proc draw_chopper {} {
             device nmos MDN${unit}A $dummy_w [column $base] $nmos_y west
             device nmos MN$unit $switch_w [column [expr {$base + 1}]] $nmos_y
             device nmos MDN${unit}B $dummy_w [column [expr {$base + 2}]] $nmos_y east
-            device pmos MDP${unit}A $dummy_w [column [expr {$base + 1}]] $pmos_y west
+            device pmos MDP${unit}B $dummy_w [column [expr {$base + 1}]] $pmos_y west
             device pmos MP$unit $switch_w [column [expr {$base + 2}]] $pmos_y
-            device pmos MDP${unit}B $dummy_w [column [expr {$base + 3}]] $pmos_y east
+            device pmos MDP${unit}A $dummy_w [column [expr {$base + 3}]] $pmos_y east
 
             # dummy shorts
             foreach {index y} [list $base $nmos_y [expr {$base + 2}] $nmos_y \
@@ -240,9 +255,7 @@ proc draw_chopper {} {
             merge [expr {$base + 1}] $pmos_y right
             merge [expr {$base + 2}] $pmos_y left
 
-            # a and b straps
-            strap $base [dict get $jog_y x] $a
-            strap [expr {$base + 1}] [dict get $jog_y y] $b
+            straps $base $a $b
 
             # shield ties
             set x [gap [expr {$base + 2}]]
@@ -262,40 +275,63 @@ proc draw_chopper {} {
         lappend phase $on
 
         # GATE COLUMNS
+        # Each column stops at its phase track next to the row. The last one, under the PMOS row
+        # only, is also the phase pin and joins that phase's two tracks.
         set last [expr {$columns - 1}]
         set h [expr {$gate_strap_w / 2.0}]
+        set p [expr {$via_pad / 2.0}]
         for {set index 0} {$index < $columns} {incr index} {
             set x [column $index]
             set net [lindex $phase $index]
-            set y [track_y $net]
-            set bottom [expr {$index < $last ? $nmos_y + $gate_reach : 0}]
-            set top [expr {$index > 0 ? $pmos_y - $gate_reach : $y + $via / 2.0 + $line_end}]
-            rect metal2 [expr {$x - $h}] $bottom [expr {$x + $h}] $top
-            via_at via2 $x $y
+            set low [track_y $net nmos]
+            set high [track_y $net pmos]
+            if {$index < $last} {
+                set y1 [expr {$nmos_y + $gate_reach}]
+                rect metal2 [expr {$x - $h}] $y1 [expr {$x + $h}] [expr {max($low + $p, $y1 + $gate_stub)}]
+                via_at via2 $x $low
+            }
+            if {$index > 0} {
+                set y2 [expr {$pmos_y - $gate_reach}]
+                rect metal2 [expr {$x - $h}] [expr {min($high - $p, $y2 - $gate_stub)}] [expr {$x + $h}] $y2
+                via_at via2 $x $high
+            }
         }
+        set x [column $last]
+        rect metal2 [expr {$x - $h}] 0 [expr {$x + $h}] [expr {$pmos_y - $gate_reach}]
+        via_at via2 $x [track_y [lindex $phase $last] nmos]
 
         # PHASE PINS
-        # The last column is the riser of its phase. The other phase rises at the west end
-        # and must be the lowest track.
+        # The other phase rises at the west end, on a narrow riser above its pin, and must be the
+        # lowest track.
         set east_phase [lindex $phase $last]
         set west_phase [lindex $tracks 0]
         if {$east_phase eq $west_phase} {error "both phase risers on $west_phase"}
-        set x [column $last]
         rect metal2 [expr {$x - $pin / 2.0}] 0 [expr {$x + $pin / 2.0}] $stub_top
         dict set pins $east_phase [list metal2 [expr {$x - $pin / 2.0}] 0 [expr {$x + $pin / 2.0}] $pin]
-        set y [track_y $west_phase]
-        rect metal2 $riser_x 0 [expr {$riser_x + $pin}] [expr {$y + $via / 2.0 + $line_end}]
-        via_at via2 [expr {$riser_x + $pin / 2.0}] $y
+        set x [expr {$riser_x + $pin / 2.0}]
+        rect metal2 $riser_x 0 [expr {$riser_x + $pin}] $stub_top
+        set high [track_y $west_phase pmos]
+        riser $x 0 [expr {$high + $p}]
+        foreach y [list [track_y $west_phase nmos] $high] {
+            via_at via2 $x $y
+        }
         dict set pins $west_phase [list metal2 $riser_x 0 [expr {$riser_x + $pin}] $pin]
 
         # TRACKS
-        # Signal tracks run out to their own side's pin column, and stop there.
+        # The a tracks run from their pins to the last a strap, the b tracks from the first b strap
+        # to their pins. Both of a pair have the same length.
         set edge [expr {$pin / 2.0 - $via_pad / 2.0}]
-        foreach net $tracks {
-            set y [track_y $net]
-            set x1 [expr {[string match a_* $net] ? $edge : $pin}]
-            set x2 [expr {[string match b_* $net] ? $width - $edge : $width - $pin}]
-            rect metal3 $x1 [expr {$y - $track_w / 2.0}] $x2 [expr {$y + $track_w / 2.0}]
+        set a_end [expr {[gap [expr {$columns - 2}]] + $p}]
+        set b_start [expr {[gap 1] - $p}]
+        foreach net $tracks index [lsearch -all $tracks *] {
+            set y [track_at $index]
+            switch -glob $net {
+                a_* {set x1 $edge; set x2 $a_end; set w $track_w}
+                b_* {set x1 $b_start; set x2 [expr {$width - $edge}]; set w $track_w}
+                ph* {set x1 $pin; set x2 [expr {$width - $pin}]; set w $phase_w}
+                default {set x1 $pin; set x2 [expr {$width - $pin}]; set w $track_w}
+            }
+            rect metal3 $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
         }
 
         # SIDE PINS
