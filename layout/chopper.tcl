@@ -7,8 +7,9 @@ namespace eval chopper {
     # GENERATOR GEOMETRY (from a finger's centre)
     variable pad_inner 0.315        ;# inner edge of a source or drain Metal2 pad
     variable pad_outer 0.565        ;# outer edge of a source or drain Metal1 pad
+    variable pad_edge 0.515         ;# outer edge of a source or drain Metal2 pad
     variable pad_half {0.5 0.22 1.0 0.47}
-    variable bar_half 0.18          ;# Metal1 that shorts a dummy's source and drain
+    variable bar_reach {0.15 0.05}  ;# dummy short, from the row centre away from and towards the gate
     variable gate_reach 0.6         ;# row centre to a point inside every gate pad
 
     # FLOORPLAN
@@ -47,6 +48,7 @@ namespace eval chopper {
     variable pin 1.0
     variable pin_pitch 3.0
     variable riser_x 1.3
+    variable riser_clear 0.35       ;# east phase riser to the b pins
     variable stub_top 1.5
 
     # SWITCH UNITS, west to east: unit, a-side net, b-side net, phase that closes it, other phase
@@ -125,18 +127,13 @@ proc chopper::move_by {dx dy} {
 
 # One finger, placed by the centre of its diffusion. NMOS gates face up and PMOS gates down,
 # towards the tracks between the rows.
-# A dummy's outer contact gets no via: its Metal1 short carries it, and a lone via pad would be
-# under the minimum Metal2 area.
-proc chopper::device {type name w x y {outer ""}} {
+proc chopper::device {type name w x y} {
     variable gate_l
-    set vias [dict create viadrn 100 viasrc 100]
-    if {$outer eq "west"} {dict set vias viadrn 0}
-    if {$outer eq "east"} {dict set vias viasrc 0}
     box values 0 0 0 0
     if {$type eq "nmos"} {
-        magic::gencell sg13g2::sg13_hv_nmos $name w $w l $gate_l nf 1 guard 0 topc 1 botc 0 {*}$vias
+        magic::gencell sg13g2::sg13_hv_nmos $name w $w l $gate_l nf 1 guard 0 topc 1 botc 0
     } else {
-        magic::gencell sg13g2::sg13_hv_pmos $name w $w l $gate_l nf 1 guard 0 topc 0 botc 1 {*}$vias
+        magic::gencell sg13g2::sg13_hv_pmos $name w $w l $gate_l nf 1 guard 0 topc 0 botc 1
     }
     goto $name/D
     lassign [box values] drain_x drain_y
@@ -234,19 +231,23 @@ proc draw_chopper {} {
         set position 0
         foreach {unit a b on off} $units {
             set base [expr {3 * $position}]
-            device nmos MDN${unit}A $dummy_w [column $base] $nmos_y west
+            device nmos MDN${unit}A $dummy_w [column $base] $nmos_y
             device nmos MN$unit $switch_w [column [expr {$base + 1}]] $nmos_y
-            device nmos MDN${unit}B $dummy_w [column [expr {$base + 2}]] $nmos_y east
-            device pmos MDP${unit}B $dummy_w [column [expr {$base + 1}]] $pmos_y west
+            device nmos MDN${unit}B $dummy_w [column [expr {$base + 2}]] $nmos_y
+            device pmos MDP${unit}B $dummy_w [column [expr {$base + 1}]] $pmos_y
             device pmos MP$unit $switch_w [column [expr {$base + 2}]] $pmos_y
-            device pmos MDP${unit}A $dummy_w [column [expr {$base + 3}]] $pmos_y east
+            device pmos MDP${unit}A $dummy_w [column [expr {$base + 3}]] $pmos_y
 
             # dummy shorts
-            foreach {index y} [list $base $nmos_y [expr {$base + 2}] $nmos_y \
-                                   [expr {$base + 1}] $pmos_y [expr {$base + 3}] $pmos_y] {
+            # They are on Metal2 and keep clear of the gate via. Metal1 would add to the signal
+            # nets' Metal1, which the extraction books as one dummy's source area.
+            lassign $bar_reach away toward
+            foreach {index y sign} [list $base $nmos_y 1 [expr {$base + 2}] $nmos_y 1 \
+                                        [expr {$base + 1}] $pmos_y -1 [expr {$base + 3}] $pmos_y -1] {
                 set x [column $index]
-                rect metal1 [expr {$x - $pad_outer}] [expr {$y - $bar_half}] \
-                    [expr {$x + $pad_outer}] [expr {$y + $bar_half}]
+                set y1 [expr {$y - $sign * $away}]
+                set y2 [expr {$y + $sign * $toward}]
+                rect metal2 [expr {$x - $pad_edge}] [expr {min($y1, $y2)}] [expr {$x + $pad_edge}] [expr {max($y1, $y2)}]
             }
 
             # row joints
@@ -275,8 +276,7 @@ proc draw_chopper {} {
         lappend phase $on
 
         # GATE COLUMNS
-        # Each column stops at its phase track next to the row. The last one, under the PMOS row
-        # only, is also the phase pin and joins that phase's two tracks.
+        # Each column stops at its phase track next to the row.
         set last [expr {$columns - 1}]
         set h [expr {$gate_strap_w / 2.0}]
         set p [expr {$via_pad / 2.0}]
@@ -296,26 +296,32 @@ proc draw_chopper {} {
                 via_at via2 $x $high
             }
         }
-        set x [column $last]
-        rect metal2 [expr {$x - $h}] 0 [expr {$x + $h}] [expr {$pmos_y - $gate_reach}]
-        via_at via2 $x [track_y [lindex $phase $last] nmos]
 
         # PHASE PINS
-        # The other phase rises at the west end, on a narrow riser above its pin, and must be the
-        # lowest track.
+        # A riser at each end joins the two tracks of one phase. The east one keeps a column's
+        # width off the last a strap and meets the last column at its upper track. The west one
+        # serves the lowest track.
         set east_phase [lindex $phase $last]
         set west_phase [lindex $tracks 0]
         if {$east_phase eq $west_phase} {error "both phase risers on $west_phase"}
+        set x [column $last]
         rect metal2 [expr {$x - $pin / 2.0}] 0 [expr {$x + $pin / 2.0}] $stub_top
         dict set pins $east_phase [list metal2 [expr {$x - $pin / 2.0}] 0 [expr {$x + $pin / 2.0}] $pin]
-        set x [expr {$riser_x + $pin / 2.0}]
-        rect metal2 $riser_x 0 [expr {$riser_x + $pin}] $stub_top
-        set high [track_y $west_phase pmos]
-        riser $x 0 [expr {$high + $p}]
-        foreach y [list [track_y $west_phase nmos] $high] {
+        set x [expr {$width - $pin - $riser_clear}]
+        set y [track_y $east_phase pmos]
+        riser $x 0 [expr {$y + $p}]
+        rect metal2 [column $last] [expr {$y - $p}] $x [expr {$y + $p}]
+        foreach y [list [track_y $east_phase nmos] $y] {
             via_at via2 $x $y
         }
+        rect metal2 $riser_x 0 [expr {$riser_x + $pin}] $stub_top
         dict set pins $west_phase [list metal2 $riser_x 0 [expr {$riser_x + $pin}] $pin]
+        set x [expr {$riser_x + $pin / 2.0}]
+        set y [track_y $west_phase pmos]
+        riser $x 0 [expr {$y + $p}]
+        foreach y [list [track_y $west_phase nmos] $y] {
+            via_at via2 $x $y
+        }
 
         # TRACKS
         # The a tracks run from their pins to the last a strap, the b tracks from the first b strap
