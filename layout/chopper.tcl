@@ -42,7 +42,6 @@ namespace eval chopper {
     variable gate_stub 0.65         ;# shortest gate column, for the minimum Metal2 area
     variable via 0.2
     variable via_pad 0.3
-    variable line_end 0.05          ;# metal past a via at the end of a line
 
     # PINS
     variable pin 1.0
