@@ -3,7 +3,7 @@ namespace eval fill_mux {
 
     # OUTLINE
     variable width 45.0
-    variable axis 15.6                  ;# the p half lies above, the n half below
+    variable axis 18.6                  ;# the p half lies above, the n half below
     variable rail 3.0
 
     # WIRING
@@ -16,24 +16,25 @@ namespace eval fill_mux {
 
     # Heights above the axis, mirrored for the n half
     variable axis_row 0.35              ;# gate and replica rows, one each side of the axis
-    variable nmos_base 1.3
-    variable pring_inner 5.0
-    variable row_a 5.6                  ;# a, or the far replica side at the short switch, or ib
-    variable row_bias 6.3
-    variable row_rep 7.0
-    variable row_int 7.7
-    variable nring_inner 6.6
-    variable pmos_base 7.6
-    variable row_gate 10.95             ;# on, sh or avdd
-    variable row_gate_b 11.65           ;# on_b, sh_b or rep_bp
-    variable nring_outer 12.2
+    variable nmos_base 1.3              ;# replica NMOS
+    variable switch_base 4.3            ;# switch NMOS, high to keep their columns short
+    variable pring_inner 8.0
+    variable row_a 8.6                  ;# a, or the far replica side at the short switch, or ib
+    variable row_bias 9.3
+    variable row_rep 10.0
+    variable row_int 10.7
+    variable nring_inner 9.6
+    variable pmos_base 10.6
+    variable diode_base 11.4            ;# MRD, clear of the int row
+    variable row_gate 13.95             ;# on, sh or avdd
+    variable row_gate_b 14.65           ;# on_b, sh_b or rep_bp
+    variable nring_outer 15.2
     variable tap 0.36
     variable tap_cut 0.16
     variable tap_metal 0.3
     variable island 0.2                 ;# Metal1 on a single tap contact between two columns
     variable island_length 0.5
     variable nwell_margin 0.62
-    variable source_lift 0.9            ;# MRD source via, above the int row
 
     # Inner ring edges are tapped only between the columns that cross them
     variable pring_taps {6.95 11.74 15.15 19.5 27.5 35.5}
@@ -73,15 +74,15 @@ namespace eval fill_mux {
     variable switch_l 0.45
     variable switch_w 1.0
     variable dummy_w 0.5
-    variable load_w 3.0                 ;# MRP, MRN
+    variable load_w 6.0                 ;# MRP, MRN
     variable load_l 1.0
-    variable load_nf 4
+    variable load_nf 2
     variable bias_w 2.5                 ;# halves of MRT and MRB, and MRS1, MRS2
     variable bias_l 2.0
     variable tail_nf 4
     variable mirror_nf 2
     variable source_nf 4
-    variable reference_w 0.5            ;# halves of MRM and MRD
+    variable reference_w 1.0            ;# MRM, MRD
     variable reference_polycov 30       ;# narrow gate contact, clear of the drain column
 
     # Generator geometry
@@ -191,12 +192,12 @@ proc fill_mux::gate_x {x l i} {
 # SWITCH UNIT
 # A row of single-finger devices, each given as {width nmos_gate pmos_gate left_row right_row}.
 # A gate is "a" (on, sh) or "b" (on_b, sh_b), and a row is a height in the unit's own half. The
-# NMOS sit near the axis with the PMOS above them. Each contact column carries one net from the
-# NMOS to the PMOS as a single Metal1 line with a via on its row.
+# NMOS sit just inside the p ring with the PMOS above them. Each contact column carries one net
+# from the NMOS to the PMOS as a single Metal1 line with a via on its row.
 proc fill_mux::switch_unit {tag s x0 devices} {
     variable switch_l
     variable device_pitch
-    variable nmos_base
+    variable switch_base
     variable pmos_base
     variable axis_row
     variable row_gate
@@ -208,19 +209,19 @@ proc fill_mux::switch_unit {tag s x0 devices} {
     foreach spec $devices {
         lassign $spec w nmos_gate pmos_gate left right
         set x [+ $x0 [* $i $device_pitch] $contact_edge]
-        device ${tag}n$i sg13_hv_nmos $s $x [+ $nmos_base [/ $w 2.0]] [mos $w $switch_l 1 bottom]
+        device ${tag}n$i sg13_hv_nmos $s $x [+ $switch_base [/ $w 2.0]] [mos $w $switch_l 1 bottom]
         device ${tag}p$i sg13_hv_pmos $s $x [+ $pmos_base [/ $w 2.0]] [mos $w $switch_l 1 top]
 
         # Source and drain columns
         foreach j {0 1} row [list $left $right] {
             set cx [contact_x $x $switch_l $j]
-            vwire metal1 $cx [y $s [+ $nmos_base [/ $w 2.0]]] [y $s [+ $pmos_base [/ $w 2.0]]]
+            vwire metal1 $cx [y $s [+ $switch_base [/ $w 2.0]]] [y $s [+ $pmos_base [/ $w 2.0]]]
             via via1 $cx [y $s $row]
         }
 
         # NMOS gate down to the shared axis rows, PMOS gate up to its own half's gate rows
         set gx [gate_x $x $switch_l 0]
-        set gate_y [- $nmos_base $gate_to_poly]
+        set gate_y [- $switch_base $gate_to_poly]
         vwire metal1 $gx [y $s $gate_y] [y [- $s] $gate_y]
         via via1 $gx [y [expr {$nmos_gate eq "a" ? 1 : -1}] $axis_row]
         set row [expr {$pmos_gate eq "a" ? $row_gate : $row_gate_b}]
@@ -231,15 +232,14 @@ proc fill_mux::switch_unit {tag s x0 devices} {
 }
 
 # REPLICA HALF
-# MRP or MRN, half of MRT, MRB and MRM, and MRS1 or MRS2 with half of MRD. LVS merges the halves.
-# Gate contacts face away from the axis.
+# MRP or MRN, half of MRT and MRB, and MRS1 or MRS2. LVS merges the halves of MRT and MRB. Gate
+# contacts face away from the axis.
 proc fill_mux::replica_half {tag s} {
     foreach name [info vars ::fill_mux::*] {
         variable [namespace tail $name]
     }
     set tail [y 1 $axis_row]
     set ground [y -1 $axis_row]
-    set reference [concat [mos $reference_w $bias_l 1 top] polycov $reference_polycov]
 
     # Diode load
     set x [+ $mrp_x $contact_edge]
@@ -288,19 +288,6 @@ proc fill_mux::replica_half {tag s} {
     vwire metal1 $x [y $s $bar] [y $s $row_a]
     via via1 $x [y $s $row_a]
 
-    # PMOS reference sink half
-    set x [+ $mrm_x $contact_edge]
-    set centre [+ $nmos_base [/ $reference_w 2.0]]
-    device ${tag}_sink sg13_hv_nmos $s $x $centre $reference
-    vwire metal1 $x [y $s $centre] [y $s $row_bias]
-    via via1 $x [y $s $row_bias]
-    set cx [contact_x $x $bias_l 1]
-    vwire metal1 $cx [y $s $centre] $ground
-    via via1 $cx $ground
-    set gx [gate_x $x $bias_l 0]
-    vwire metal1 $gx [y $s [+ $nmos_base $reference_w $gate_to_poly]] [y $s $row_a]
-    via via1 $gx [y $s $row_a]
-
     # Source, drains down to the rep row, sources up to the avdd row on Metal2
     set x [+ $mrs_x $contact_edge]
     set centre [+ $pmos_base [/ $bias_w 2.0]]
@@ -318,21 +305,42 @@ proc fill_mux::replica_half {tag s} {
     set gx [gate_x $x $bias_l 0]
     vwire metal1 $gx [y $s [+ $pmos_base $bias_w $gate_to_poly]] [y $s $row_gate_b]
     via via1 $gx [y $s $row_gate_b]
+}
 
-    # PMOS reference half
-    set x [+ $mrd_x $contact_edge]
-    set centre [+ $pmos_base [/ $reference_w 2.0]]
-    device ${tag}_ref sg13_hv_pmos $s $x $centre $reference
-    vwire metal1 $x [y $s $centre] [y $s $row_gate_b]
-    via via1 $x [y $s $row_gate_b]
-    set gx [gate_x $x $bias_l 0]
-    vwire metal1 $gx [y $s [+ $pmos_base $reference_w $gate_to_poly]] [y $s $row_gate_b]
-    via via1 $gx [y $s $row_gate_b]
+# REFERENCE
+# Single fingers, as in the schematic. MRM is centred on the axis. MRD needs an n-well, so it sits
+# in the p half east of MRS1 and above the int row, where rep_p and int_p pass no device that rep_n
+# and int_n lack.
+proc fill_mux::reference {} {
+    foreach name [info vars ::fill_mux::*] {
+        variable [namespace tail $name]
+    }
+    set params [concat [mos $reference_w $bias_l 1 top] polycov $reference_polycov]
+    set ground [y -1 $axis_row]
+
+    # Sink
+    set x [+ $mrm_x $contact_edge]
+    device rm_sink sg13_hv_nmos 1 $x 0 $params
+    vwire metal1 $x $axis [y 1 $row_bias]
+    via via1 $x [y 1 $row_bias]
     set cx [contact_x $x $bias_l 1]
-    set lift [+ $pmos_base $source_lift]
-    vwire metal1 $cx [y $s $centre] [y $s $lift]
-    via via1 $cx [y $s $lift]
-    vwire metal2 $cx [y $s $lift] [y $s $row_gate]
+    via via1 $cx $ground
+    set gx [gate_x $x $bias_l 0]
+    vwire metal1 $gx [+ $axis [/ $reference_w 2.0] $gate_to_poly] [y 1 $row_a]
+    via via1 $gx [y 1 $row_a]
+
+    # Diode, source up to the avdd row on Metal2
+    set x [+ $mrd_x $contact_edge]
+    set centre [+ $diode_base [/ $reference_w 2.0]]
+    device rm_diode sg13_hv_pmos 1 $x $centre $params
+    vwire metal1 $x [y 1 $centre] [y 1 $row_gate_b]
+    via via1 $x [y 1 $row_gate_b]
+    set gx [gate_x $x $bias_l 0]
+    vwire metal1 $gx [y 1 [+ $diode_base $reference_w $gate_to_poly]] [y 1 $row_gate_b]
+    via via1 $gx [y 1 $row_gate_b]
+    set cx [contact_x $x $bias_l 1]
+    via via1 $cx [y 1 $centre]
+    vwire metal2 $cx [y 1 $centre] [y 1 $row_gate]
 }
 
 # TAP RINGS
@@ -392,6 +400,7 @@ proc fill_mux::draw {} {
             [list $dummy_w a b $row_rep $row_a]]
         replica_half r$tag $s
     }
+    reference
 
     # AXIS ROWS
     set first_gate [gate_x [+ $unit_on $contact_edge] $switch_l 0]
