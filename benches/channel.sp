@@ -56,6 +56,8 @@ dc vdiff -1m 1m 1m
 let iout = i(vout_p) - i(vout_n)
 let vin = v(inp) - v(inn)
 let gm_straight = (iout[2] - iout[0])/(vin[2] - vin[0])
+let offset_straight = -iout[1]/gm_straight
+set straight_offset = "$&offset_straight"
 let vhigh = v(high)[1]
 let idd_ua = 1e6*i(vdut)[1]
 set logic_high = "$&vhigh"
@@ -69,6 +71,8 @@ dc vdiff -1m 1m 1m
 let iout = i(vout_p) - i(vout_n)
 let vin = v(inp) - v(inn)
 let gm_crossed = (iout[2] - iout[0])/(vin[2] - vin[0])
+let offset_crossed_uv = -1e6*iout[1]/gm_crossed
+let offset_straight_uv = 1e6*$straight_offset
 
 let gm_straight_us = 1e6*$straight
 let gm_crossed_us = 1e6*gm_crossed
@@ -77,5 +81,7 @@ echo "gm_straight_us = $&gm_straight_us"
 echo "gm_crossed_us = $&gm_crossed_us"
 echo "gm_us = $&gm_us"
 echo "idd_ua = $idd"
+echo "offset_straight_uv = $&offset_straight_uv"
+echo "offset_crossed_uv = $&offset_crossed_uv"
 .endc
 .end

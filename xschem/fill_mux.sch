@@ -306,7 +306,7 @@ T {half-size dummy} 2040 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MNSH
 w=1e-6
 l=0.45e-6
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -315,10 +315,11 @@ C {devices/lab_pin.sym} -20 1200 0 0 {name=l98 sig_type=std_logic lab=sh}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l99 sig_type=std_logic lab=rep_n}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l100 sig_type=std_logic lab=vss}
 T {short beyond the on_b switches, so it cannot reach the integrator} 40 1240 0 0 0.2 0.2 {}
+T {two fingers, drawn one in each half so rep_p and rep_n stay alike} 40 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 1200 0 0 {name=MPSH
 w=1e-6
 l=0.45e-6
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -327,6 +328,7 @@ C {devices/lab_pin.sym} 380 1200 0 0 {name=l102 sig_type=std_logic lab=sh_b}
 C {devices/lab_pin.sym} 420 1170 0 0 {name=l103 sig_type=std_logic lab=rep_p}
 C {devices/lab_pin.sym} 420 1200 0 0 {name=l104 sig_type=std_logic lab=avdd}
 T {short} 440 1240 0 0 0.2 0.2 {}
+T {two fingers, one in each half} 440 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 1200 0 0 {name=MDN5A
 w=0.5e-6
 l=0.45e-6

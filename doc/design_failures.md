@@ -203,3 +203,11 @@ The first chopper layout failed pSD.j and pSD.j1 (pSD within 0.40 um of an NMOS 
 ## fill_mux rings and rails
 
 The mirrored n half of fill_mux got its tap ring from the p half's coordinates with top and bottom swapped, so the contact insets grew past the diffusion (240 Cnt.c errors); the ring helper now sorts its corners. The n-well enclosed the n-tap by 0.4 um where NW.e1 asks 0.62 um inside ThickGateOx. The inner ring edges had no contacts where the device columns cross them, which broke LU.d; single-contact islands at most 12 um apart now tie them. A via pad of the replica's PMOS diode landed on the int track below it and shorted avdd to int_p and int_n in LVS; the pad now sits 0.9 um higher.
+
+## Swapped input capacitance of the first drawn channel
+
+The first extraction of fill_channel gave c_swap = 43.6 fF at tt and 44.2 fF at ff_hot (input_charge), over the 40 fF a channel that the IMD budget allows, against 23.5 fF on the schematic. The wiring of the swapped nodes (chopped_p and chopped_n) came to about 37 fF a net: 100 um Metal3 columns from the input chopper at the channel's south edge up to the chop_ota inputs, 15 fF of Metal2 and Metal3 inside chop_ota, and 13.5 fF inside the chopper on a 0.56 um track pitch. The small cells are now raised level with the pins they join, chop_ota takes each input on one 0.2 um Metal3 track to its gates (11.7 fF), and the chopper runs its b straps straight between the rows on a 1.2 um pitch (7.3 fF). c_swap is now 33.1 to 33.8 fF over the corners. About 2.4 fF a net of what remains is not real: the extraction books the Metal1 area and perimeter of each signal net as the source junction of one fully shorted charge-injection dummy on that net.
+
+## Replica fingers narrower than the schematic's
+
+LVS compares merged widths, so it accepted a fill_mux replica drawn in mirrored halves whose fingers were narrower than the schematic's: MRP and MRN in 3 um fingers where the schematic has 6 um, and the 1 um mirror devices MRD and MRM as two 0.5 um halves. The narrow-width threshold shift moved the replica's mirror ratios, and on the extracted channel the idle channel's output common mode rose from 1.64 V to 1.74 V at tt and to 2.62 V at ss_cold, where the CMFB loop into the replica lost all its gain (cmfb bench). Every drawn finger now has the schematic's finger width, which is checked against the schematic on each extraction.
