@@ -11,9 +11,9 @@ RTL := $(wildcard rtl/*.sv)
 RTL_TESTS := $(wildcard tests/*_tb.sv)
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(filter-out layout/write.tcl,$(wildcard layout/*.tcl)))
 
-.PHONY: all setup netlists rtl layout layout-picture test test-python test-rtl signoff pending check sim step-plot crossings clean
+.PHONY: all setup netlists rtl layout extracted layout-picture test test-python test-rtl signoff pending check sim step-plot crossings clean
 
-all: netlists rtl layout
+all: netlists rtl layout extracted
 
 # SET-UP
 setup:
@@ -50,6 +50,15 @@ build/gds/%.gds: layout/%.tcl layout/write.tcl layout/gds_marks.py $(filter-out 
 	@grep '^$*: bounding box' build/layout/$*.log
 	@test -s build/gds/$*.raw.gds || { echo "Magic wrote no GDS for $*"; exit 1; }
 	$(PYTHON_EXE) layout/gds_marks.py build/gds/$*.raw.gds $@
+
+# MERGED EXTRACTION
+# The macro benches simulate the drawn channel with its parallel fingers merged into one device each,
+# which runs their transients about four times faster than Magic's netlist of one device a finger.
+extracted: build/extracted/fill_channel_merged.spice
+
+build/extracted/fill_channel_merged.spice: build/gds/fill_channel.gds layout/merge_fingers.py $(NETLISTS)
+	signoff extract signoff/fill_channel.toml fill_channel
+	$(PYTHON) layout/merge_fingers.py build/extracted/fill_channel.spice $@
 
 # The channel's picture for the datasheet, from the GDS that the layout target writes
 layout-picture: build/gds/fill_channel.gds
