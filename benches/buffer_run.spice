@@ -54,7 +54,9 @@ set xtrtol=7
 save v(out) v(source) v(xdut.ch1) v(xdut.hold_p) v(xdut.hold_n)
 
 * SKEWED DEVICES
-* Schematic paths. The drawn channel's extraction renames the channel's devices, so its names go here.
+* Schematic paths. The drawn channel's extraction renumbers its devices, so the channel's skews
+* (replica_skew, chopped_pairs_ideal) need --schematic. On the extraction their alter finds no device,
+* ngspice reports it and the run is void.
 set main_device = "n.xdut.xmain.xmip.nsg13_hv_nmos"
 set integrator_device = "n.xdut.xintegrator.xmip.nsg13_hv_nmos"
 set replica_device = "n.xdut.xchannel1.xmux.xmrp.nsg13_hv_nmos"

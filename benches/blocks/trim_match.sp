@@ -1,6 +1,10 @@
 tail and gm match of the two fill channels at code 8, with the bias block
 .options method=gear reltol=1e-4
 
+* The bench reads the chop_ota's device currents by their schematic paths, which the drawn channel's
+* extraction renumbers, so it runs with --schematic. On the extraction ngspice finds no such device
+* and the run is void.
+
 * SUPPLY
 Vavdd avdd 0 {vdd}
 Vvss vss 0 0

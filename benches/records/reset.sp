@@ -44,7 +44,8 @@ save v(out) v(source) v(xdut.ch1) v(xdut.hold_p) v(xdut.hold_n)
 
 * SKEW
 * An alter of a device that does not exist only prints an error, so the skew is read back and the
-* transient runs only where it holds, which leaves no waveform for the script otherwise.
+* transient runs only where it holds, which leaves no waveform for the script otherwise. The skewed
+* device is addressed by its schematic path, so the record runs with --schematic.
 alter @n.xdut.xchannel2.xota.xmip.nsg13_hv_nmos[delvto]=$&channel2_skew
 let skew_applied = 0
 let skew_applied = abs(@n.xdut.xchannel2.xota.xmip.nsg13_hv_nmos[delvto] - channel2_skew) lt 1e-9
