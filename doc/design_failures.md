@@ -211,3 +211,7 @@ The first extraction of fill_channel gave c_swap = 43.6 fF at tt and 44.2 fF at 
 ## Replica fingers narrower than the schematic's
 
 LVS compares merged widths, so it accepted a fill_mux replica drawn in mirrored halves whose fingers were narrower than the schematic's: MRP and MRN in 3 um fingers where the schematic has 6 um, and the 1 um mirror devices MRD and MRM as two 0.5 um halves. The narrow-width threshold shift moved the replica's mirror ratios, and on the extracted channel the idle channel's output common mode rose from 1.64 V to 1.74 V at tt and to 2.62 V at ss_cold, where the CMFB loop into the replica lost all its gain (cmfb bench). Every drawn finger now has the schematic's finger width, which is checked against the schematic on each extraction.
+
+## Extracted channel four times slower in the long transients
+
+Magic's extraction lists every finger as its own transistor, 649 in each channel against 130 devices of the schematic. A settle run at tt on that netlist took 1305 s of transient analysis with 28,436 accepted steps, against 306 s and 25,489 steps on the schematic, so the cost came from the device count and not from the steps. Eleven such runs would have put CI at about 250 CPU minutes. layout/merge_fingers.py now merges the fingers of each device into one instance with ng fingers, their summed width and their junctions, and lemfill.toml gives that netlist as the channel's extraction. The same settle run takes 412 s. The kit's MOS subcircuits compute all four junction figures when as is zero, which Magic writes on the charge-injection dummies, so a first merge that summed those zeros left the rep_p dummy without its booked area and moved the replica CMFB margin from 58.3 to 51.3 deg at tt; each such finger now takes the kit's own figures before it is summed, and the margin reads 58.35 deg against 58.32 deg on the netlist of one device a finger.
