@@ -1,5 +1,5 @@
 Lemfill open-loop response, supply rejection and offset-loop crossover, chopper frozen
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4 klu rshunt=1e14
 .include $ROOT/spice/lemfill.spice
 .include $ROOT/spice/phase_gen_frozen.spice
 
