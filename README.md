@@ -32,32 +32,36 @@ Lemfill is a chopper-stabilized precision operational amplifier hard macro for I
 
 The whole buffer is joined at transistor level in spice/lemfill.spice: the bias, the main amplifier, two fill-in channels (input chopper, chop_ota, output chopper and fill_mux each), the integrator, the correction OTA, ten level shifters and the phase generator. The phase generator runs in ngspice as a d_cosim of its RTL under Icarus (spice/phase_gen_cosim.spice, subcircuit phase_gen), each output through the kit's sg13g2_buf_1 at dvdd. For .ac, .noise and the step bench, spice/phase_gen_frozen.spice holds the same outputs in slot 1 through the same buffers. No ideal source, switch or amplifier sits in or between the blocks.
 
-The table gives the worst figure of each row over the corners, input common modes and samples that the row names, from the `.ci/run` of commit 8f7017b in a fresh clone with an empty HOME (`signoff run signoff/lemfill.toml`, schematic). That run ended SIGNOFF OPEN, with only the model, the logic rows and the drawn channel pending. Every figure is from the schematic, since no layout is drawn yet. gain_margin and second_crossings are the project's own rows.
+The table gives the worst figure of each row over the corners, input common modes and samples that the row names, from the `.ci/run` of commit 1777312 in a fresh clone with an empty HOME (`signoff run signoff/lemfill.toml`). That run ended SIGNOFF OPEN, with only the model and the logic rows pending. Both fill-in channels are simulated as the extraction of the drawn channel (see Drawn channel), with its parallel fingers merged, and every other block from its schematic, which is why signoff calls each row met on the schematic. gain_margin and second_crossings are the project's own rows. The figures of the schematic run of commit 8f7017b are given beside them.
 
-| Row | Limit | Worst value | Where | Status |
-|---|---|---|---|---|
-| open_loop_gain | ≥ 85 dB | 245.6 dB | ff_hot | met |
-| unity_gain_bandwidth | ≥ 4 MHz | 4.78 MHz | ss_cold | met on the schematic; the extracted channel is not drawn yet |
-| phase_margin | ≥ 55 deg | 64.5 deg | ff_hot | met on the schematic; the extracted channel is not drawn yet |
-| gain_margin | ≥ 10 dB | 13.35 dB | tt, 2.4 V input (1.3, 1.8 and 2.4 V at every corner) | met |
-| second_crossings | 0 | 0 | every corner and input common mode | met |
-| input_offset | ≤ 20 uV | 1.36 uV | tt, sample 6 of 8 (0.002 to 1.36 uV) | met |
-| input_noise | ≤ 25 nV/rtHz | 20.6 nV/rtHz | tt, an estimate from .noise with the chop_ota's folded flicker | met |
-| imd_after_trim | ≤ -100 dBc | not measured | | model not built, pending |
-| supply_current | ≤ 1.2 mA | 0.832 mA | tt | met |
-| bias_startup | ≤ 20 us | 0.57 us | tt (0.52 to 0.57 over the corners) | met |
-| offset_settling | ≤ 250 us | 161.3 us | tt (181.3 at ss_cold, 131.3 at ff_hot, not a row there) | met |
-| offset_residual | ≤ 20 uV | 5.36 uV | ss_cold (1.86 at tt, 0.41 at ff_hot) | met |
-| cmfb_phase_margin | ≥ 45 deg | 60.3 deg | ss_cold | met |
-| spike_charge_agreement | ≤ 30 % | not measured | | model and layout not built, pending |
-| logic_bench, logic_reset | 0 | not measured in signoff | | pending; `make test-rtl` reports 0 failures and 0 unknown outputs |
-| flow_setup_slack, flow_hold_slack, flow_route_violations | ≥ 0 ns, 0 | not measured | | flow not run, pending |
-| psrr_dc (stretch) | ≥ 100 dB | 163.6 dB | ff_hot, frozen and without mismatch (see Power-supply rejection) | met |
-| imd_after_trim_stretch (stretch) | ≤ -110 dBc | not measured | | model not built |
+| Row | Limit | Worst value | Where | Schematic channel (8f7017b) | Status |
+|---|---|---|---|---|---|
+| open_loop_gain | ≥ 85 dB | 245.6 dB | ff_hot | 245.6 dB | met |
+| unity_gain_bandwidth | ≥ 4 MHz | 4.78 MHz | ss_cold | 4.78 MHz | met, extracted channel in place |
+| phase_margin | ≥ 55 deg | 64.5 deg | ff_hot | 64.5 deg | met, extracted channel in place |
+| gain_margin | ≥ 10 dB | 13.36 dB | tt, 2.4 V input (1.3, 1.8 and 2.4 V at every corner) | 13.35 dB | met |
+| second_crossings | 0 | 0 | every corner and input common mode | 0 | met |
+| input_offset | ≤ 20 uV | 3.73 uV | tt, sample 2 of 8 (0.11 to 3.73 uV) | 1.36 uV | met |
+| input_noise | ≤ 25 nV/rtHz | 20.6 nV/rtHz | tt, an estimate from .noise with the chop_ota's folded flicker | 20.6 nV/rtHz | met |
+| imd_after_trim | ≤ -100 dBc | not measured | | | model not built, pending |
+| supply_current | ≤ 1.2 mA | 0.832 mA | tt | 0.832 mA | met |
+| bias_startup | ≤ 20 us | 0.57 us | tt (0.52 to 0.57 over the corners) | 0.57 us | met |
+| offset_settling | ≤ 250 us | 161.3 us | tt (181.3 at ss_cold, 131.3 at ff_hot, not a row there) | 161.3 us | met |
+| offset_residual | ≤ 20 uV | 4.99 uV | ss_cold (1.54 at tt, 0.14 at ff_hot) | 5.36 uV | met |
+| cmfb_phase_margin | ≥ 45 deg | 55.2 deg | ss_cold, the CMFB loop into the replica (58.3 at tt, 59.7 at ff_hot) | 60.3 deg | met |
+| spike_charge_agreement | ≤ 30 % | not measured | | | model not built, pending |
+| logic_bench, logic_reset | 0 | not measured in signoff | | | pending; `make test-rtl` reports 0 failures and 0 unknown outputs |
+| flow_setup_slack, flow_hold_slack, flow_route_violations | ≥ 0 ns, 0 | not measured | | | flow not run, pending |
+| psrr_dc (stretch) | ≥ 100 dB | 179.1 dB | ff_hot, frozen and without mismatch (see Power-supply rejection) | 163.6 dB | met |
+| imd_after_trim_stretch (stretch) | ≤ -110 dBc | not measured | | | model not built |
+
+The offset samples of the two runs are not the same dies, because the fixed seeds draw each device's mismatch in netlist order and the extraction lists and merges the channel's devices in another order.
+
+The drawn channel's own configuration, `signoff run signoff/fill_channel.toml`, ended SIGNOFF PASS in the same run: DRC, LVS, its extraction, the channel_transconductance row (87.6 uS at ss_cold, 96.1 at tt, 107.1 at ff_hot, against at least 80 uS, extracted layout), the project's finger_widths row (0 fingers off the schematic) and the layout fault.
 
 The ac bench's crossover f_x of the offset loop is 4.72, 4.01 and 5.74 kHz at tt, ss_cold and ff_hot at 1.8 V input in the same run. It was lowered from about 6 kHz for the noise at 10 kHz, which costs settling time (doc/design_failures.md).
 
-The output ripple at F_CH, which the period means remove, is 0.40 to 0.88 mV from peak to peak over the eight offset samples (ripple_uv in the same run), within the 1 mV that we aimed at, against 0.52 to 1.28 mV with the 9 um² chop_ota pair and 0.9 to 2.9 mV with the first pair. Nothing auto-zeroes the chopped OTAs, so the ripple follows their offset and also holds a part that does not come from the pair, 0.5 mV without any mismatch on the earlier cells.
+The output ripple at F_CH, which the period means remove, is 0.32 to 0.78 mV from peak to peak over the eight offset samples with the extracted channel (ripple_uv in the same run), within the 1 mV that we aimed at, against 0.40 to 0.88 mV with the schematic channel at commit 8f7017b, 0.52 to 1.28 mV with the 9 um² chop_ota pair and 0.9 to 2.9 mV with the first pair. Nothing auto-zeroes the chopped OTAs, so the ripple follows their offset and also holds a part that does not come from the pair, 0.5 mV without any mismatch on the earlier cells.
 
 The benches are these:
 - ac (benches/ac.sp) breaks the buffer's loop at DC with 1e15 H and 1e6 F, so the offset loop finds its own operating point, and reads the loop from 1 mHz on KLU. A sweep of 200 points a decade from 1 MHz to 1 GHz goes to lemfill/loop.py, which prints the gain margin at every -180 deg crossing above the unity-gain frequency, the loop gain's highest point there and the number of second crossings. A second run grounds the integrator's outputs through 1 F for the main path alone, which gives the stabilization path's gain over the main path and their crossover f_x. A third run drives avdd instead of the input. The gain-margin rows take the bench at 1.3, 1.8 and 2.4 V input.
@@ -94,22 +98,55 @@ Two DC PSRR figures are given. The psrr_dc row is the ac bench's figure, from av
 
 ![A 20 mV step of the buffer at tt, from make step-plot](doc/step_tt.png)
 
+## Drawn channel
+
+One fill-in channel is drawn in Magic by Tcl scripts, one a cell, with the kit's device generators: layout/chopper.tcl, layout/chop_ota.tcl and layout/fill_mux.tcl, and layout/fill_channel.tcl, which sources them and places the input chopper, chop_ota, the output chopper and fill_mux west to east in signal order. chop_ota sits on the channel's south edge, and each small cell is raised until its pin pair is level with the pair it joins, so that the swapped input nodes and the OTA's outputs take links of about 10 um. The phase, bias and trim lines run on Metal3 tracks under the cells, with vss shields between the chopping phases, the selects and the bias lines. avdd runs above the cells and reaches each of them through a Metal4 strap. `make layout` writes build/gds/, and layout/gds_marks.py adds the EXTBlock and nSD that Magic leaves off the rhigh divider.
+
+- The chop_ota input pair is a cross-quad of unit fingers with a shorted dummy at each row end, inside a p-tap ring. Each input takes one 0.2 um Metal3 track to its gates.
+- The tail MNT, its trim units MNT0 to MNT3 and the mirrors MNB0 to MNB2 share one array of 13 rows of 29 fingers (2 um at L 8 um). The trim units are placed symmetrically about the array's centre, and the centroids of MNT and MNB0 to MNB2 agree within 0.1 finger. MNT0's single finger sits at the end of the centre row.
+- The folding sources, cascodes, sinks and CMFB pairs of chop_ota, and the replica of fill_mux, are mirrored about their cell's axis. The rhigh divider is 32 segments of 13.5 um in series.
+- The chopper's four switch units are drawn alike on shared gate columns, with the NMOS in a p-tap ring and the PMOS in an n-well with an n-tap ring. fill_mux holds its p and n halves mirrored about a horizontal axis. Every drawn finger has the schematic's finger width and length, which the finger_widths row checks on the extraction.
+
+| Cell | Bounding box (um) | Area (um²) |
+|---|---|---|
+| fill_channel | (-0.25, -29.75) to (389.25, 174.58) | 79,587 |
+| chop_ota | (0, 0) to (264, 165.58) | 43,713 |
+| chopper (two in the channel) | (0, 0) to (21, 14.72) | 309 |
+| fill_mux | (0, 0) to (45, 37.2) | 1,674 |
+
+Figures of the extracted channel from `signoff sim signoff/lemfill.toml BENCH --corner tt,ss_cold,ff_hot` on commit 1777312, with the fingers merged as in CI:
+
+| Bench | Figure | tt | ss_cold | ff_hot | Schematic (8f7017b) |
+|---|---|---|---|---|---|
+| input_charge | swapped capacitance c_swap, worst of 1.37, 1.8 and 2.23 V input (fF) | 33.3 | 33.1 | 33.8 | 23.5, 23.4, 24.2 |
+| input_charge | a 38.3 fF cap_cmim read by the same method (fF, with its own value at the corner) | 39.1 (38.3) | 42.6 (42.0) | 35.2 (34.6) | |
+| handover | on1 against on2 skew at the multiplexers (ps) | 10 | 11 | 10 | 27, 23, 32 |
+| handover | handover charge over the signal current, worse channel (ps) | -7.0 | 28.1 | -21.1 | 11.0, 20.8, 4.0 |
+| handover | charge lost through the short at hand-away over the signal current (ps) | 20.1 | 21.7 | 17.5 | -0.63, -1.83, -0.13 |
+
+c_swap stays within the 40 fF a channel that the IMD budget allows. About 2.4 fF a net of it is not real: the extraction books each signal net's Metal1 area and perimeter as the source junction of one fully shorted charge-injection dummy on that net, so the junction capacitance of the switched nodes errs high. The first drawn channel read 43.6 fF (doc/design_failures.md). The loss through the short grew from under 2 ps to about 20 ps with the wiring of the replica nodes, and the handover step and the loss stay within the plan's 50 ps each.
+
+The benches reach into the channel only by its own nets (ota_p, ota_n, ota_cmfb, chopped_p, int_p), which the extraction keeps, and noise.py places an extracted channel's devices in their blocks by their nets. channel_gm and trim_match read chop_ota device currents by schematic path, and the channel skews of the buffer run and the reset record alter schematic devices, so these run with `--schematic`. On the extraction, ngspice finds no such device and the run is void (channel_gm and trim_match were run once on it at tt to see this). The fault tests/faults/layout_missing_via.patch drops the via at the far end of each link between two cells, which LVS catches.
+
+![The drawn fill_channel, from make layout-picture](doc/fill_channel_layout.png)
+
 ## CI time
 
-The `.ci/run` of commit 8f7017b in a fresh clone with an empty HOME took 15.7 minutes on 8 cores and 92 CPU minutes (940 s of wall time, 5504 s of user and system time), within the 30 minutes and 150 CPU minutes aimed at. This machine ran the transients about twice as fast as the one of the earlier runs: each offset or settle run took 5.7 to 6.1 CPU minutes of transient analysis, against 11.2 to 12.9 for the same benches at commit 1b18e82, whose `.ci/run` took 28.6 minutes and 164 CPU minutes there. A later machine of the earlier speed would take about twice as long.
+The `.ci/run` of commit 1777312 in a fresh clone with an empty HOME took 19.4 minutes on 8 cores and 107 CPU minutes (1165 s of wall time, 6431 s of user and system time), within the 30 minutes and 150 CPU minutes aimed at. The drawn channel made each long transient heavier. Magic's netlist of one device a finger (649 transistors a channel against 130 on the schematic) took a settle run at tt from 306 s to 1305 s of transient analysis with only 12 % more steps, so the macro benches simulate the same extraction with each device's fingers merged (layout/merge_fingers.py), which takes it to 412 s. The merge moved the replica CMFB margin at tt from 58.32 to 58.35 deg. signoff/fill_channel.toml, whose one bench runs on the netlist of one device a finger, adds under a minute.
 
-| Bench | Runs in CI | CPU minutes a run (commit 329647f) |
+| Bench | Runs in CI | CPU minutes a run (commit 1777312) |
 |---|---|---|
-| offset | 8 (tt samples) | about 6 |
-| settle | 3 | about 6 |
+| offset | 8 (tt samples) | 7.4 to 8.1 |
+| settle | 3 | 7.1 to 7.9 |
 | powerup | 3, and 3 more under the fault | about 2 |
-| ac | 12 | under 1 |
+| ac | 12 | under 2 |
 | noise | 1 | under 1 |
 | cmfb | 3 | under 1 |
+| fill_channel (drc, lvs, pex, channel, fingers, the layout fault) | 1 | under 2 in all |
 
 ## Block results
 
-Schematic figures from `signoff sim signoff/lemfill.toml BENCH --corner tt,ss_cold,ff_hot`, one run each. bias_start, level_shifter and integrator_ac are from commit 1b18e82, whose cells they run are unchanged since, main_amp_ac from commit 0c80b49 (main_amp with its wire loads), output_range from f5ace43, cor_ota_dc from 0b7746c and the others from the cells of commit 8f7017b (chop_ota's tail mirrors at L 8 um). They judge no row of the specification.
+Schematic figures from `signoff sim signoff/lemfill.toml BENCH --corner tt,ss_cold,ff_hot`, one run each. bias_start, level_shifter and integrator_ac are from commit 1b18e82, whose cells they run are unchanged since, main_amp_ac from commit 0c80b49 (main_amp with its wire loads), output_range from f5ace43, cor_ota_dc from 0b7746c and the others from the cells of commit 8f7017b (chop_ota's tail mirrors at L 8 um). They judge no row of the specification. Since fill_channel is drawn, these benches simulate its extraction unless `--schematic` is given, and channel_gm and trim_match need it. The input_charge and handover figures of the extracted channel are under Drawn channel.
 
 | Bench | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -173,19 +210,21 @@ The input_charge bench toggles the input chopper of one channel, whose outputs d
 On a fresh machine:
 
 ```
-make sim      # main job: the settle bench of the buffer at tt (about 12 CPU minutes), its figures and doc/settle_tt.png
+make sim      # main job: the settle bench of the buffer at tt with the extracted channel (about 8 CPU minutes), its figures and doc/settle_tt.png
 .ci/run       # installs what the tests use, then runs make check
 ```
 
 `make check` installs the Python packages, netlists the xschem cells, compiles the RTL (also the object that d_cosim loads), runs the Python and Icarus tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending.
 
-`make crossings` runs each block's shortest bench and the macro's ac at the corners that sign-off skips (benches/records/crossings.toml), and `make step-plot` remakes doc/step_tt.png. Neither is part of CI.
+`make crossings` runs each block's shortest bench and the macro's ac at the corners that sign-off skips (benches/records/crossings.toml), `make step-plot` remakes doc/step_tt.png and `make layout-picture` doc/fill_channel_layout.png. None of them is part of CI.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help` is its manual). It judges the benches at the corners of signoff/lemfill.limits.toml, a copy of the locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-signoff/lemfill.toml lists the leaf blocks bias, main_amp, integrator, cor_ota and level_shifter, and fill_channel, whose schematic key carries spice/fill_channel.spice with the netlists of chop_ota, chopper and fill_mux. The macro benches include spice/lemfill.spice and one of the two phase_gen files above them. The powerup bench is a command bench over the same cells, and the fault entry plants tests/faults/bias_startup_open.patch in a copy of the project. The project's own rows gain_margin and second_crossings hold the composite loop past its crossover at 1.3, 1.8 and 2.4 V input.
+signoff/lemfill.toml lists the leaf blocks bias, main_amp, integrator, cor_ota and level_shifter, and fill_channel, whose schematic key carries spice/fill_channel.spice with the netlists of chop_ota, chopper and fill_mux, whose layout key is the drawn channel's GDS, and whose extracted key is build/extracted/fill_channel_merged.spice: the netlist that `signoff extract` writes of it, with the fingers merged by layout/merge_fingers.py (`make extracted`). The macro benches include spice/lemfill.spice and one of the two phase_gen files above them. The powerup bench is a command bench over the same cells, and the fault entry plants tests/faults/bias_startup_open.patch in a copy of the project. The project's own rows gain_margin and second_crossings hold the composite loop past its crossover at 1.3, 1.8 and 2.4 V input.
+
+signoff/fill_channel.toml, of kind analog, includes the locked signoff/fill_channel.limits.toml and signs off the drawn channel: DRC, LVS, its extraction, the channel_transconductance row from benches/channel.sp (the channel alone, fed by the bias block's schematic, its outputs held at 1.6 V, chopper held straight and crossed) and the project's finger_widths row from lemfill/fingers.py, with the layout fault.
 
 ## Layout of the tree
 
@@ -194,8 +233,9 @@ signoff/lemfill.toml lists the leaf blocks bias, main_amp, integrator, cor_ota a
 | xschem/ | leaf cells (schematic and symbol) |
 | spice/ | hand-written levels above the leaf cells and the d_cosim wrapper of the phase generator |
 | rtl/ | phase generator |
+| layout/ | Magic Tcl scripts of the drawn channel's cells, the GDS marks, the finger merge and the layout picture |
 | benches/ | ngspice decks of the specification's rows; benches/powerup/ for the power-up command, benches/blocks/ for the leaf cells |
-| lemfill/ | measurement code (period means, settling, offset, noise, power-up, loop margins, step) |
+| lemfill/ | measurement code (period means, settling, offset, noise, power-up, loop margins, step, drawn fingers) |
 | tests/ | Python and Icarus tests; tests/cases/ for inputs the project writes, tests/faults/ for planted faults |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | design review table, design failures and plots |
