@@ -84,13 +84,13 @@ The plan was reviewed before design work, by reading only, and twice more after 
      - can block imd_after_trim alone
      - C_swap ≤ 40 fF a channel, IMD budget -103 dBc with both terms, the model carries the source and the charge
      - input charge of chopper plus chop_ota at 1.37, 1.8 and 2.23 V, every corner
-     - measured: the input_charge block bench gives a worst C_swap of 23.5, 23.3 and 24.3 fF at tt, ss_cold and ff_hot with the chop_ota pair at 11.3 um² a side (commit 329647f; 20.0, 20.1 and 20.7 fF at 9 um² on 1b18e82, 6.4, 7.8 and 7.2 fF with the first pair), and a 38.3 fF cap_cmim in the same chopper reads 39.1 fF at tt, before any wiring is drawn. With the tail mirrors at L 8 um (commit 8f7017b) it gives 23.5, 23.4 and 24.2 fF. At 24 fF the plan's arithmetic puts this term near -114.5 dBc. The model's part is not built yet and stands in signoff/pending
+     - measured: the input_charge block bench gives a worst C_swap of 23.5, 23.3 and 24.3 fF at tt, ss_cold and ff_hot with the chop_ota pair at 11.3 um² a side (commit 329647f; 20.0, 20.1 and 20.7 fF at 9 um² on 1b18e82, 6.4, 7.8 and 7.2 fF with the first pair), and a 38.3 fF cap_cmim in the same chopper reads 39.1 fF at tt, before any wiring is drawn. With the tail mirrors at L 8 um (commit 8f7017b) it gives 23.5, 23.4 and 24.2 fF. On the extracted channel (``input_charge --corner tt,ss_cold,ff_hot``, commit 1777312, fingers merged) it gives 33.3, 33.1 and 33.8 fF, within the 40 fF; the first drawn channel gave 43.6 to 44.2 fF before its links and the wiring of chop_ota and the chopper were shortened (doc/design_failures.md). At 34 fF the plan's arithmetic puts this term near -111.5 dBc. The model's part is not built yet and stands in signoff/pending
    * - R13
      - a small replica load makes the handover step far larger than 50 ps
      - blocks imd_after_trim
      - the replica is a full-size copy of the integrator's input pair at its current
      - handover step with signal current flowing, every corner
-     - covered: with 3.5 to 4.3 uA of signal current the handover bench gives -7.9, -9.6 and -10.1 ps at tt, ss_cold and ff_hot (commit 0ec7ad8), and 11.0, 20.8 and 4.0 ps with the tail mirrors at L 8 um (commit 8f7017b, ``handover --corner tt,ss_cold,ff_hot``). The sign turned with the change of the chop_ota's bias mirrors, which moved the channel's free output common mode by -8, +21 and -28 mV at tt, ss_cold and ff_hot; the cause was not traced further, and the step stays within 50 ps
+     - covered: with 3.5 to 4.3 uA of signal current the handover bench gives -7.9, -9.6 and -10.1 ps at tt, ss_cold and ff_hot (commit 0ec7ad8), and 11.0, 20.8 and 4.0 ps with the tail mirrors at L 8 um (commit 8f7017b, ``handover --corner tt,ss_cold,ff_hot``). The sign turned with the change of the chop_ota's bias mirrors, which moved the channel's free output common mode by -8, +21 and -28 mV at tt, ss_cold and ff_hot; the cause was not traced further, and the step stays within 50 ps. On the extracted channel (``handover --corner tt,ss_cold,ff_hot``, commit 1777312, fingers merged) the step is -7.0, 28.1 and -21.1 ps, the loss through the short 20.1, 21.7 and 17.5 ps, where it was under 2 ps on the schematic, and the select skew 10, 11 and 10 ps
    * - R14
      - the 0.3 Vrms tone on 1.8 V swings below the planned input range
      - can hide distortion behind a passing model row
@@ -156,13 +156,13 @@ The plan was reviewed before design work, by reading only, and twice more after 
      - costs the datasheet's ripple
      - a pair of 7.5/1.2 with two fingers (9 um2 a side, nine times the area) at W/L 6.25, so that gm stays near 100 uS
      - the offset bench's ripple over the eight samples
-     - met. The ``.ci/run`` of commit 329647f, with the pair at 8.4/1.34 (11.3 um² a side, R27), reads ripple_uv of 0.41 to 0.90 mV from peak to peak over the eight offset samples, within the 1 mV aimed at. With the 9 um² pair the ``.ci/run`` of commit 1b18e82 read 0.52 to 1.28 mV, and with the first pair 0.9 to 2.9 mV
+     - met. The ``.ci/run`` of commit 329647f, with the pair at 8.4/1.34 (11.3 um² a side, R27), reads ripple_uv of 0.41 to 0.90 mV from peak to peak over the eight offset samples, within the 1 mV aimed at. With the 9 um² pair the ``.ci/run`` of commit 1b18e82 read 0.52 to 1.28 mV, and with the first pair 0.9 to 2.9 mV. With the extracted channel the ``.ci/run`` of commit 1777312 reads 0.32 to 0.78 mV over the eight samples, which are other dies than on the schematic because the extraction orders the devices, and so the mismatch draws, differently
    * - R25
      - CI over the 30-minute aim before the drawn channel and the model
      - costs the specification's CI aim
      - the long transients at ngspice's default trtol (XSPICE devices lower it to 1 unless xtrtol is set), a 100 ns maximum step between clock edges, KLU, and a power-up macro run of 43 us
      - CPU minutes of every bench and the wall time of the whole of CI
-     - met on this machine. The ``.ci/run`` of commit 329647f took 14.0 minutes on 8 cores and 80 CPU minutes, against the 30 minutes and 150 CPU minutes aimed at, with each settle or offset run at about 6 CPU minutes. The same benches took 11.2 to 12.9 CPU minutes a run on the machine of commit 1b18e82, where its ``.ci/run`` took 28.6 minutes and 164 CPU minutes, so a machine of that speed would take about twice as long. The cuts of the long transients (xtrtol=7, a 100 ns maximum step, KLU, a 43 us power-up macro run) are in doc/design_failures.md
+     - met on this machine. The ``.ci/run`` of commit 329647f took 14.0 minutes on 8 cores and 80 CPU minutes, against the 30 minutes and 150 CPU minutes aimed at, with each settle or offset run at about 6 CPU minutes. The same benches took 11.2 to 12.9 CPU minutes a run on the machine of commit 1b18e82, where its ``.ci/run`` took 28.6 minutes and 164 CPU minutes, so a machine of that speed would take about twice as long. The cuts of the long transients (xtrtol=7, a 100 ns maximum step, KLU, a 43 us power-up macro run) are in doc/design_failures.md. With the drawn channel, a settle run at tt took 1305 s of transient analysis with 28,436 accepted steps on Magic's netlist of one device a finger, against 306 s and 25,489 steps on the schematic, so the cost lay in the device count, not in the step; the macro benches now take the extraction with each device's fingers merged (layout/merge_fingers.py), where the same run takes 412 s, and no bench was shortened. The ``.ci/run`` of commit 1777312, with both configurations and both faults, took 19.4 minutes on 8 cores and 107 CPU minutes, with each offset or settle run at 7.1 to 8.1 CPU minutes
    * - R26
      - the buffer's loop gain rises again near 80 MHz, which the first 0 dB crossing does not show
      - blocks every transient row and the noise fix
@@ -186,7 +186,7 @@ The plan was reviewed before design work, by reading only, and twice more after 
      - blocks the drawn channel's re-simulation; can pass a record without its skew
      - nets that benches read are fill_channel nets; every probe and alter that finds nothing fails the run
      - a misspelled alter path; tests of the scripts; each bench on the extracted channel once drawn
-     - partly met. chop_ota brings its CMFB gate out as port cmfb on the channel net ota_cmfb, which cmfb and channel_gm read. The buffer run keeps the skewed devices in one group, reads each delvto back into skews.txt, and settle and offset fail on a missing or differing read-back (tests/test_settle.py, tests/test_offset.py). A scratch deck with a misspelled main-pair path failed in ngspice and in lemfill.settle (commit 31acf9b). noise.py fails when it finds no chop_ota device and also takes flattened names (xota_xmip). ``cmfb --corner tt`` gives 61.6 deg and channel_gm 96.1 uS with margins of 73.3 and 61.6 deg (commit 8f7017b). The run on the extracted channel waits for the layout and stands in signoff/pending
+     - partly met. chop_ota brings its CMFB gate out as port cmfb on the channel net ota_cmfb, which cmfb and channel_gm read. The buffer run keeps the skewed devices in one group, reads each delvto back into skews.txt, and settle and offset fail on a missing or differing read-back (tests/test_settle.py, tests/test_offset.py). A scratch deck with a misspelled main-pair path failed in ngspice and in lemfill.settle (commit 31acf9b). noise.py fails when it finds no chop_ota device and also takes flattened names (xota_xmip). ``cmfb --corner tt`` gives 61.6 deg and channel_gm 96.1 uS with margins of 73.3 and 61.6 deg (commit 8f7017b). met on the drawn channel (commit 1777312). cmfb, noise, input_charge and handover read only fill_channel nets and ran on the extraction at every corner (noise at tt): cmfb 58.3, 55.2 and 59.7 deg, noise 20.6 nV/rtHz with the chop_ota's share at 15.1 nV/rtHz as on the schematic, because noise.py places an extracted channel's devices by their nets (tests/test_noise.py). channel_gm and trim_match, which read chop_ota device currents by schematic path, run with ``--schematic``; ``channel_gm --corner tt`` and ``trim_match --corner tt`` on the extraction were void with 'no such device' from ngspice. The channel skews of the buffer run and the reset record alter schematic devices and also need ``--schematic``; they were not run on the extraction
    * - R30
      - in reset the loop integrates channel 2's own offset
      - costs recovery time after a long reset
@@ -303,3 +303,28 @@ A fixed-seed DC Monte Carlo of the bias and both channels at code 8 (benches/blo
    * - worst drift of one sample
      -
      - -0.38 (sample 43)
+
+Drawn channel
+-------------
+
+fill_channel is drawn by layout/fill_channel.tcl from its three cells and signed off by ``signoff run signoff/fill_channel.toml`` (SIGNOFF PASS in the ``.ci/run`` of commit 1777312: DRC, LVS, extraction, channel_transconductance 87.6 uS at ss_cold, finger_widths 0, and the layout fault caught by LVS). The macro benches then simulate the extraction with its fingers merged. These runs, each made once outside CI on the commit named, checked that the extraction and the merge serve the benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - ``channel --corner tt,ss_cold,ff_hot`` on signoff/fill_channel.toml, extracted and ``--schematic`` (commit 375e8b7 and later)
+     - gm 96.1, 87.6 and 107.1 uS in both views, straight and crossed, and the channel's offset under 0.1 uV without mismatch
+   * - ``cmfb --corner tt,ss_cold,ff_hot``, fill_mux replica in 3 um and 0.5 um fingers (commit cd5cae9)
+     - replica common mode 1.74 V at tt and 2.62 V at ss_cold, where the loop into the replica had no gain; LVS had passed on the merged widths. The replica now has the schematic's fingers, and lemfill/fingers.py compares every drawn finger with the schematic's
+   * - ``cmfb --corner tt``, one device a finger against merged fingers (commit 1b7b8fb)
+     - replica margin 58.32 deg against 58.35 deg, unity-gain frequency 18.94 against 18.92 MHz. A first merge that left as at zero on the dummies let the kit recompute their junctions and read 51.3 deg
+   * - ``settle --corner tt``, schematic, one device a finger, merged (commits 16de729 and 1b7b8fb)
+     - 161.26, 151.26 and 161.26 us to within 20 uV, residual 1.86, 0.27 and 1.54 uV, 306, 1305 and 412 s of transient analysis
+   * - ``ac --corner ss_cold --at input_cm=2.4``, merged (commit 16de729)
+     - the operating point failed with a singular matrix at a chop_ota tail, which the ``.ci/run`` of that commit caught; with rshunt=1e14 in benches/ac.sp every ac run converges, and the ac rows read as on the schematic (4.78 MHz, 64.5 deg, 13.36 dB)
+   * - ``input_charge`` and ``handover --corner tt,ss_cold,ff_hot``, merged (commit 1777312)
+     - c_swap 33.3, 33.1 and 33.8 fF; handover step -7.0, 28.1 and -21.1 ps, loss through the short 20.1, 21.7 and 17.5 ps
+
+Two things in the extraction are not the layout's. Magic books each signal net's Metal1 area and perimeter as the source junction of one fully shorted charge-injection dummy on that net (for example 4.5 pm² and 40.8 um on chopped_p before the chopper was redrawn, 2.8 pm² and 31.7 um after), so the junction capacitance of the switched nodes errs high by about 2 to 4 fF a net. And it leaves as at zero on other dummies, where the kit's MOS subcircuits then compute all four junction figures from the finger's width; the merge gives such fingers the same figures.
