@@ -318,9 +318,9 @@ fill_channel is drawn by layout/fill_channel.tcl from its three cells and signed
      - gm 96.1, 87.6 and 107.1 uS in both views, straight and crossed, and the channel's offset under 0.1 uV without mismatch
    * - ``cmfb --corner tt,ss_cold,ff_hot``, fill_mux replica in 3 um and 0.5 um fingers (commit cd5cae9)
      - replica common mode 1.74 V at tt and 2.62 V at ss_cold, where the loop into the replica had no gain; LVS had passed on the merged widths. The replica now has the schematic's fingers, and lemfill/fingers.py compares every drawn finger with the schematic's
-   * - ``cmfb --corner tt``, one device a finger against merged fingers (commit 1b7b8fb)
+   * - ``cmfb --corner tt``, one device a finger against merged fingers (layout of commit 334f49a)
      - replica margin 58.32 deg against 58.35 deg, unity-gain frequency 18.94 against 18.92 MHz. A first merge that left as at zero on the dummies let the kit recompute their junctions and read 51.3 deg
-   * - ``settle --corner tt``, schematic, one device a finger, merged (commits 16de729 and 1b7b8fb)
+   * - ``settle --corner tt``, schematic (commit 334f49a), one device a finger (commit cd5cae9, before the replica was redrawn) and merged (commit 1b7b8fb)
      - 161.26, 151.26 and 161.26 us to within 20 uV, residual 1.86, 0.27 and 1.54 uV, 306, 1305 and 412 s of transient analysis
    * - ``ac --corner ss_cold --at input_cm=2.4``, merged (commit 16de729)
      - the operating point failed with a singular matrix at a chop_ota tail, which the ``.ci/run`` of that commit caught; with rshunt=1e14 in benches/ac.sp every ac run converges, and the ac rows read as on the schematic (4.78 MHz, 64.5 deg, 13.36 dB)
