@@ -56,9 +56,9 @@ build/gds/%.gds: layout/%.tcl layout/write.tcl layout/gds_marks.py $(filter-out 
 # which runs their transients about four times faster than Magic's netlist of one device a finger.
 extracted: build/extracted/fill_channel_merged.spice
 
-build/extracted/fill_channel_merged.spice: build/gds/fill_channel.gds layout/merge_fingers.py $(NETLISTS)
+build/extracted/fill_channel_merged.spice: build/gds/fill_channel.gds lemfill/merge_fingers.py lemfill/fingers.py $(NETLISTS)
 	signoff extract signoff/fill_channel.toml fill_channel
-	$(PYTHON) layout/merge_fingers.py build/extracted/fill_channel.spice $@
+	$(PYTHON) -m lemfill.merge_fingers build/extracted/fill_channel.spice $@
 
 # The channel's picture for the datasheet, from the GDS that the layout target writes
 layout-picture: build/gds/fill_channel.gds

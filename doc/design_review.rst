@@ -162,7 +162,7 @@ The plan was reviewed before design work, by reading only, and twice more after 
      - costs the specification's CI aim
      - the long transients at ngspice's default trtol (XSPICE devices lower it to 1 unless xtrtol is set), a 100 ns maximum step between clock edges, KLU, and a power-up macro run of 43 us
      - CPU minutes of every bench and the wall time of the whole of CI
-     - met on this machine. The ``.ci/run`` of commit 329647f took 14.0 minutes on 8 cores and 80 CPU minutes, against the 30 minutes and 150 CPU minutes aimed at, with each settle or offset run at about 6 CPU minutes. The same benches took 11.2 to 12.9 CPU minutes a run on the machine of commit 1b18e82, where its ``.ci/run`` took 28.6 minutes and 164 CPU minutes, so a machine of that speed would take about twice as long. The cuts of the long transients (xtrtol=7, a 100 ns maximum step, KLU, a 43 us power-up macro run) are in doc/design_failures.md. With the drawn channel, a settle run at tt took 1305 s of transient analysis with 28,436 accepted steps on Magic's netlist of one device a finger, against 306 s and 25,489 steps on the schematic, so the cost lay in the device count, not in the step; the macro benches now take the extraction with each device's fingers merged (layout/merge_fingers.py), where the same run takes 412 s, and no bench was shortened. The ``.ci/run`` of commit 1777312, with both configurations and both faults, took 19.4 minutes on 8 cores and 107 CPU minutes, with each offset or settle run at 7.1 to 8.1 CPU minutes
+     - met on this machine. The ``.ci/run`` of commit 329647f took 14.0 minutes on 8 cores and 80 CPU minutes, against the 30 minutes and 150 CPU minutes aimed at, with each settle or offset run at about 6 CPU minutes. The same benches took 11.2 to 12.9 CPU minutes a run on the machine of commit 1b18e82, where its ``.ci/run`` took 28.6 minutes and 164 CPU minutes, so a machine of that speed would take about twice as long. The cuts of the long transients (xtrtol=7, a 100 ns maximum step, KLU, a 43 us power-up macro run) are in doc/design_failures.md. With the drawn channel, a settle run at tt took 1305 s of transient analysis with 28,436 accepted steps on Magic's netlist of one device a finger, against 306 s and 25,489 steps on the schematic, so the cost lay in the device count, not in the step; the macro benches now take the extraction with each device's fingers merged (lemfill/merge_fingers.py), where the same run takes 412 s, and no bench was shortened. The ``.ci/run`` of commit 1777312, with both configurations and both faults, took 19.4 minutes on 8 cores and 107 CPU minutes, with each offset or settle run at 7.1 to 8.1 CPU minutes
    * - R26
      - the buffer's loop gain rises again near 80 MHz, which the first 0 dB crossing does not show
      - blocks every transient row and the noise fix

@@ -104,10 +104,9 @@ def layout_fingers(path):
                 dummies += 1
                 continue
             parameters = dict(word.split("=", 1) for word in words if "=" in word)
-            count = int(value(parameters.get("nf", parameters.get("ng", "1"))))
-            count *= int(value(parameters.get("m", "1")))
-            width = value(parameters["w"]) / int(value(parameters.get("nf", parameters.get("ng", "1"))))
-            fingers[(model, width, value(parameters["l"]))] += count
+            per_device = int(value(parameters.get("nf", parameters.get("ng", "1"))))
+            width = value(parameters["w"]) / per_device
+            fingers[(model, width, value(parameters["l"]))] += per_device * int(value(parameters.get("m", "1")))
     if not inside:
         raise MeasureError(f"{path}: no subcircuit {CHANNEL}")
     if not fingers:

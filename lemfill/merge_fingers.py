@@ -15,7 +15,9 @@ import argparse
 import re
 import sys
 
-SUFFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+from lemfill.fingers import value
+from lemfill.periods import MeasureError
+
 JUNCTIONS = ("ad", "as", "pd", "ps")
 KIT_END = 0.34e-6          # z1 of the kit's sg13_hv subcircuits
 KIT_WIDTH_MIN = 0.15e-6    # wmin
@@ -23,13 +25,6 @@ KIT_WIDTH_MIN = 0.15e-6    # wmin
 
 class MergeError(ValueError):
     pass
-
-
-def value(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[munpf]?)", text.lower())
-    if not match:
-        raise MergeError(f"cannot read the value {text}")
-    return float(match.group(1)) * (1e6 if match.group(2) == "meg" else SUFFIXES[match.group(2)])
 
 
 def logical_lines(text):
@@ -52,7 +47,7 @@ def merge(text):
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise MergeError("no subcircuit")
 
-    output, groups, order, fingers, devices = [], {}, [], 0, 0
+    output, groups, order, devices = [], {}, [], 0
     for line in lines:
         words = line.split()
         if not words or not is_mos(words):
@@ -79,7 +74,7 @@ def merge(text):
         first, second = sorted((drain, source))
         key = (model, gate, bulk, first, second, round(width / count * 1e9), length, tuple(sorted(parameters.items())))
         if key not in groups:
-            groups[key] = {"width": 0.0, "count": 0, "first": [0.0, 0.0], "second": [0.0, 0.0], "name": words[0]}
+            groups[key] = {"width": 0.0, "count": 0, "first": [0.0, 0.0], "second": [0.0, 0.0]}
             order.append(key)
         group = groups[key]
         group["width"] += width
@@ -89,7 +84,6 @@ def merge(text):
             side = group["first"] if terminal == first else group["second"]
             side[0] += junction[area]
             side[1] += junction[perimeter]
-        fingers += count
         devices += 1
     if devices == 0:
         raise MergeError("no transistor")
@@ -124,11 +118,11 @@ def main(argv=None):
         with open(args.source) as stream:
             text = stream.read()
         merged, before, after = merge(text)
-    except (OSError, MergeError) as error:
+    except (OSError, MergeError, MeasureError) as error:
         print(f"merge_fingers: {args.source}: {error}", file=sys.stderr)
         return 1
     with open(args.target, "w") as stream:
-        stream.write(f"* {args.target}: written by layout/merge_fingers.py from {args.source}\n")
+        stream.write(f"* {args.target}: written by lemfill/merge_fingers.py from {args.source}\n")
         stream.write(merged)
     print(f"merge_fingers: {before} transistors into {after}")
     return 0

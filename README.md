@@ -132,7 +132,7 @@ The benches reach into the channel only by its own nets (ota_p, ota_n, ota_cmfb,
 
 ## CI time
 
-The `.ci/run` of commit 1777312 in a fresh clone with an empty HOME took 19.4 minutes on 8 cores and 107 CPU minutes (1165 s of wall time, 6431 s of user and system time), within the 30 minutes and 150 CPU minutes aimed at. The drawn channel made each long transient heavier. Magic's netlist of one device a finger (649 transistors a channel against 130 on the schematic) took a settle run at tt from 306 s to 1305 s of transient analysis with only 12 % more steps, so the macro benches simulate the same extraction with each device's fingers merged (layout/merge_fingers.py), which takes it to 412 s. The merge moved the replica CMFB margin at tt from 58.32 to 58.35 deg. signoff/fill_channel.toml, whose one bench runs on the netlist of one device a finger, adds under a minute.
+The `.ci/run` of commit 1777312 in a fresh clone with an empty HOME took 19.4 minutes on 8 cores and 107 CPU minutes (1165 s of wall time, 6431 s of user and system time), within the 30 minutes and 150 CPU minutes aimed at. The drawn channel made each long transient heavier. Magic's netlist of one device a finger (649 transistors a channel against 130 on the schematic) took a settle run at tt from 306 s to 1305 s of transient analysis with only 12 % more steps, so the macro benches simulate the same extraction with each device's fingers merged (lemfill/merge_fingers.py), which takes it to 412 s. The merge moved the replica CMFB margin at tt from 58.32 to 58.35 deg. signoff/fill_channel.toml, whose one bench runs on the netlist of one device a finger, adds under a minute.
 
 | Bench | Runs in CI | CPU minutes a run (commit 1777312) |
 |---|---|---|
@@ -222,7 +222,7 @@ make sim      # main job: the settle bench of the buffer at tt with the extracte
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help` is its manual). It judges the benches at the corners of signoff/lemfill.limits.toml, a copy of the locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-signoff/lemfill.toml lists the leaf blocks bias, main_amp, integrator, cor_ota and level_shifter, and fill_channel, whose schematic key carries spice/fill_channel.spice with the netlists of chop_ota, chopper and fill_mux, whose layout key is the drawn channel's GDS, and whose extracted key is build/extracted/fill_channel_merged.spice: the netlist that `signoff extract` writes of it, with the fingers merged by layout/merge_fingers.py (`make extracted`). The macro benches include spice/lemfill.spice and one of the two phase_gen files above them. The powerup bench is a command bench over the same cells, and the fault entry plants tests/faults/bias_startup_open.patch in a copy of the project. The project's own rows gain_margin and second_crossings hold the composite loop past its crossover at 1.3, 1.8 and 2.4 V input.
+signoff/lemfill.toml lists the leaf blocks bias, main_amp, integrator, cor_ota and level_shifter, and fill_channel, whose schematic key carries spice/fill_channel.spice with the netlists of chop_ota, chopper and fill_mux, whose layout key is the drawn channel's GDS, and whose extracted key is build/extracted/fill_channel_merged.spice: the netlist that `signoff extract` writes of it, with the fingers merged by lemfill/merge_fingers.py (`make extracted`). The macro benches include spice/lemfill.spice and one of the two phase_gen files above them. The powerup bench is a command bench over the same cells, and the fault entry plants tests/faults/bias_startup_open.patch in a copy of the project. The project's own rows gain_margin and second_crossings hold the composite loop past its crossover at 1.3, 1.8 and 2.4 V input.
 
 signoff/fill_channel.toml, of kind analog, includes the locked signoff/fill_channel.limits.toml and signs off the drawn channel: DRC, LVS, its extraction, the channel_transconductance row from benches/channel.sp (the channel alone, fed by the bias block's schematic, its outputs held at 1.6 V, chopper held straight and crossed) and the project's finger_widths row from lemfill/fingers.py, with the layout fault.
 
@@ -233,9 +233,9 @@ signoff/fill_channel.toml, of kind analog, includes the locked signoff/fill_chan
 | xschem/ | leaf cells (schematic and symbol) |
 | spice/ | hand-written levels above the leaf cells and the d_cosim wrapper of the phase generator |
 | rtl/ | phase generator |
-| layout/ | Magic Tcl scripts of the drawn channel's cells, the GDS marks, the finger merge and the layout picture |
+| layout/ | Magic Tcl scripts of the drawn channel's cells, the GDS marks and the layout picture |
 | benches/ | ngspice decks of the specification's rows; benches/powerup/ for the power-up command, benches/blocks/ for the leaf cells |
-| lemfill/ | measurement code (period means, settling, offset, noise, power-up, loop margins, step, drawn fingers) |
+| lemfill/ | measurement code (period means, settling, offset, noise, power-up, loop margins, step, drawn fingers) and the finger merge of the extraction |
 | tests/ | Python and Icarus tests; tests/cases/ for inputs the project writes, tests/faults/ for planted faults |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | design review table, design failures and plots |
