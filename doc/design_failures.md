@@ -215,3 +215,7 @@ LVS compares merged widths, so it accepted a fill_mux replica drawn in mirrored 
 ## Extracted channel four times slower in the long transients
 
 Magic's extraction lists every finger as its own transistor, 649 in each channel against 130 devices of the schematic. A settle run at tt on that netlist took 1305 s of transient analysis with 28,436 accepted steps, against 306 s and 25,489 steps on the schematic, so the cost came from the device count and not from the steps. Eleven such runs would have put CI at about 250 CPU minutes. lemfill/merge_fingers.py now merges the fingers of each device into one instance with ng fingers, their summed width and their junctions, and lemfill.toml gives that netlist as the channel's extraction. The same settle run takes 412 s. The kit's MOS subcircuits compute all four junction figures when as is zero, which Magic writes on the charge-injection dummies, so a first merge that summed those zeros left the rep_p dummy without its booked area and moved the replica CMFB margin from 58.3 to 51.3 deg at tt; each such finger now takes the kit's own figures before it is summed, and the margin reads 58.35 deg against 58.32 deg on the netlist of one device a finger.
+
+## ac operating point at ss_cold and 2.4 V input on the merged extraction
+
+The `.ci/run` of commit 16de729 failed gain_margin and second_crossings because the ac bench's operating point did not converge at ss_cold and 2.4 V input on the channel with merged fingers (gmin and source stepping failed after a singular matrix at a chop_ota tail), while the netlist of one device a finger converged there. More iterations, gmin or source steps and first guesses for the channels' outputs did not help. benches/ac.sp now sets rshunt=1e14, 100 TOhm from every node to ground, which carries 30 fA at most, and every ac run converges with the rows as on the schematic.
