@@ -23,7 +23,7 @@ Lemfill is a chopper-stabilized precision operational amplifier hard macro for I
 | dvdd | supply | 1.08 to 1.32 V | phase generator and level-shifter inputs |
 | vss | ground | 0 V | one ground for both supplies |
 | inp, inn | input | 1.3 V to avdd - 0.6 V | amplifier inputs |
-| out | output | 0.6 V to avdd - 0.5 V | amplifier output, 20 pF load; the range over which main_amp's open-loop gain stays within 6 dB of its mid-supply value, set by ff_hot (output_range) |
+| out | output | 0.6 V to avdd - 0.5 V | amplifier output, 20 pF load; the range over which main_amp's open-loop gain stays within 6 dB of its mid-supply value, set by ff_hot, measured with the output_range bench's feedback resistor (1 um by 150 um rppd to mid-input) besides 20 pF; into 20 pF alone the gain falls more than 6 dB from its mid-supply value inside this range at ff_hot |
 | clk | input | dvdd CMOS | 400 kHz clock |
 | rst_n | input | dvdd CMOS | asynchronous reset of the phase generator, active low |
 | trim3 to trim0 | input | dvdd CMOS, static | tail trim of channel 2, code 8 nominal |
@@ -195,7 +195,7 @@ Schematic figures from `signoff sim signoff/lemfill.toml BENCH --corner tt,ss_co
 | handover | handover charge over the signal current, worse channel (ps) | 11.0 | 20.8 | 4.0 |
 | handover | charge lost through the short at hand-away over the signal current, worse channel (ps) | -0.63 | -1.83 | -0.13 |
 | handover | signal current (uA) | 3.82 | 3.47 | 4.27 |
-| output_range | lowest and highest output with the open-loop gain within 6 dB of mid-supply (V) | 0.45, 2.90 | 0.37, 2.70 | 0.59, 3.10 |
+| output_range | lowest and highest output with the open-loop gain within 6 dB of mid-supply, with its feedback resistor as load (V) | 0.45, 2.90 | 0.37, 2.70 | 0.59, 3.10 |
 | trim_match | tail ratio of channel 2 over channel 1, sigma over 200 samples (%) | 0.57 | 0.71 | 0.47 |
 | trim_match | drift of each sample's tail ratio from tt, sigma (%) | | 0.14 | 0.10 |
 
