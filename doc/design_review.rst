@@ -198,7 +198,7 @@ The plan was reviewed before design work, by reading only, and twice more after 
      - costs truth of stated figures
      - DC PSRR with the clock running; wire loads on main_amp; cor_ota_dc driven by the integrator; the output range measured
      - offset at two supplies; ac and main_amp_ac; cor_ota_dc; output_range
-     - met, recorded. ``offset --corner tt --samples 3 --at vdd=3.2,3.4`` with ``lemfill.psrr`` gives 129.5, 134.5 and 137.3 dB on samples 1 to 3, on the cells of 59abd5d, where the shifts of 0.03 to 0.07 uV are 3 to 7 times the resolution of the period means. main_amp carries 13 wire loads from a 260 um by 155 um floorplan, and ac still gives at least 4.67 MHz, 64.6 deg and 13.34 dB of gain margin (commit 0c80b49). cor_ota_dc now drives cor_ota from the integrator at 1.612, 1.766 and 1.474 V, and on commit 0b7746c the worst tail margin over ±5 mV of correction is 0.215, 0.376 and 0.042 V at tt, ss_cold and ff_hot, which is thin at ff_hot after the longer degeneration asked ±0.41 V. output_range reads 0.45 to 2.90 V at tt, 0.37 to 2.70 V at ss_cold and 0.59 to 3.10 V at ff_hot (open-loop gain within 6 dB, with its feedback resistor, a 1 um by 150 um rppd to mid-input, as load besides 20 pF, commit f5ace43), and the pin table gives 0.6 V to avdd - 0.5 V with that load; into 20 pF alone the gain falls more than 6 dB from its mid-supply value inside this range at ff_hot
+     - met, recorded. ``offset --corner tt --samples 3 --at vdd=3.2,3.4`` with ``lemfill.psrr`` gives 129.5, 134.5 and 137.3 dB on samples 1 to 3, on the cells of 59abd5d, where the shifts of 0.03 to 0.07 uV are 3 to 7 times the resolution of the period means. main_amp carries 13 wire loads from a 260 um by 155 um floorplan, and ac still gives at least 4.67 MHz, 64.6 deg and 13.34 dB of gain margin (commit 0c80b49). cor_ota_dc now drives cor_ota from the integrator at 1.612, 1.766 and 1.474 V, and on commit 0b7746c the worst tail margin over ±5 mV of correction is 0.215, 0.376 and 0.042 V at tt, ss_cold and ff_hot, which is thin at ff_hot after the longer degeneration asked ±0.41 V. output_range reads 0.45 to 2.90 V at tt, 0.37 to 2.70 V at ss_cold and 0.59 to 3.10 V at ff_hot (open-loop gain within 6 dB, with its feedback resistor, a 1 um by 150 um rppd to mid-input, as load besides 20 pF, commit f5ace43), and the pin table gives 0.6 V to avdd - 0.5 V with that load; the range into 20 pF alone is not measured here and is expected to be narrower at ff_hot, as the resistor lowers the gain at mid-supply more than at the edges
 
 Crossings
 ---------

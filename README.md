@@ -23,7 +23,7 @@ Lemfill is a chopper-stabilized precision operational amplifier hard macro for I
 | dvdd | supply | 1.08 to 1.32 V | phase generator and level-shifter inputs |
 | vss | ground | 0 V | one ground for both supplies |
 | inp, inn | input | 1.3 V to avdd - 0.6 V | amplifier inputs |
-| out | output | 0.6 V to avdd - 0.5 V | amplifier output, 20 pF load; the range over which main_amp's open-loop gain stays within 6 dB of its mid-supply value, set by ff_hot, measured with the output_range bench's feedback resistor (1 um by 150 um rppd to mid-input) besides 20 pF; into 20 pF alone the gain falls more than 6 dB from its mid-supply value inside this range at ff_hot |
+| out | output | 0.6 V to avdd - 0.5 V | amplifier output, 20 pF load; the range over which main_amp's open-loop gain stays within 6 dB of its mid-supply value, set by ff_hot, measured with the output_range bench's feedback resistor (1 um by 150 um rppd to mid-input) besides 20 pF; the range into 20 pF alone is not measured here and is expected to be narrower at ff_hot, as the resistor lowers the gain at mid-supply more than at the edges |
 | clk | input | dvdd CMOS | 400 kHz clock |
 | rst_n | input | dvdd CMOS | asynchronous reset of the phase generator, active low |
 | trim3 to trim0 | input | dvdd CMOS, static | tail trim of channel 2, code 8 nominal |
